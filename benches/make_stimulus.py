@@ -11,6 +11,8 @@ WORDS = 16
 BITS = 16
 MASK = (1 << BITS) - 1
 HERE = Path(__file__).resolve().parent / "stimulus"
+READ_ROW = 5
+LATCH_Q, LATCH_QB = "qlatch", "qblatch"
 
 
 def checkerboard_word(address):
@@ -18,11 +20,18 @@ def checkerboard_word(address):
 
 
 def checkerboard():
-    """Write the checkerboard, then read each word and write its inverse, then read every inverse."""
+    """Write the checkerboard, read each word and write its inverse, then read every inverse.
+
+    The read of one word is followed by the inverse write of the word before it, so the address
+    still changes every cycle. An address that aliases an earlier one then reads an inverse word.
+    """
     ops = [("idle",), ("idle",)]
     ops += [("write", address, checkerboard_word(address)) for address in range(WORDS)]
     for address in range(WORDS):
-        ops += [("read", address, checkerboard_word(address)), ("write", address, ~checkerboard_word(address) & MASK)]
+        ops.append(("read", address, checkerboard_word(address)))
+        if address > 0:
+            ops.append(("write", address - 1, ~checkerboard_word(address - 1) & MASK))
+    ops.append(("write", WORDS - 1, ~checkerboard_word(WORDS - 1) & MASK))
     ops += [("read", address, ~checkerboard_word(address) & MASK) for address in range(WORDS)]
     return ops
 
@@ -43,11 +52,17 @@ def pattern():
 def inputs(ops):
     """The value of every macro input in each bench cycle. Data changes every cycle, reads included."""
     rows, data, address = [], 0x0F0F, 0
-    for op in ops:
+    for cycle, op in enumerate(ops):
         kind = op[0]
         if kind != "idle":
             address = op[1]
-        data = op[2] if kind == "write" else ~data & MASK
+        if kind == "write":
+            data = op[2]
+        else:
+            # pick a don't-care word that differs from this cycle's neighbours
+            following = ops[cycle + 1] if cycle + 1 < len(ops) else ("idle",)
+            avoid = {data, following[2] if following[0] == "write" else None}
+            data = next(word for word in (~data & MASK, data ^ 0x0F0F, data ^ 0x3333) if word not in avoid)
         row = {"re": int(kind == "read"), "we": int(kind == "write")}
         row |= {f"a{bit}": (address >> bit) & 1 for bit in range(4)}
         row |= {f"d{bit}": (data >> bit) & 1 for bit in range(BITS)}
@@ -83,7 +98,31 @@ def write(name, ops):
     print(f"wrote {name}: {len(ops)} cycles, {len(expect) - 2} reads, stop at {stop_ns:g} ns")
 
 
+def initial(name, word_of_row, latch):
+    """Type out .ic lines for every storage node and for the output latch of every column."""
+    lines = [f"* {name} stored data (written by make_stimulus.py)", ""]
+    for row in range(WORDS):
+        for bit in range(BITS):
+            level = word_of_row(row, bit)
+            cell = f"xarr.xcol{bit}.xcell{row}"
+            lines.append(f".ic v({cell}.q)={{({level})*vdd}} v({cell}.qb)={{(1-({level}))*vdd}}")
+    for bit in range(BITS):
+        sense = f"xarr.xcol{bit}.xsense"
+        lines.append(f".ic v({sense}.{LATCH_Q})={{({latch})*vdd}} v({sense}.{LATCH_QB})={{(1-({latch}))*vdd}}")
+    (HERE / f"{name}.ic").write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}.ic")
+
+
 if __name__ == "__main__":
     HERE.mkdir(exist_ok=True)
     write("checkerboard", checkerboard())
     write("pattern", pattern())
+
+    # read: the selected row against uniform unselected rows, both set by alterparam
+    initial("read", lambda row, bit: "stored" if row == READ_ROW else "unselected", "1-stored")
+
+    # energy: an all-0 and an all-1 row, the rest a checkerboard
+    initial("energy", lambda row, bit: {3: "0", 12: "1"}.get(row, str((row + bit) % 2)), "1")
+
+    # leakage: a checkerboard, half the cells at 0
+    initial("leakage", lambda row, bit: str((row + bit) % 2), "0")

@@ -93,13 +93,15 @@ def lobes(sweep_q, qb_of_q, sweep_qb, q_of_qb):
     for sign in signs[signs != 0]:
         if not runs or runs[-1] != sign:
             runs.append(int(sign))
-    if len(runs) != 2 or runs[0] == runs[1]:
-        shape = "no lobe" if not runs else f"{len(runs)} lobe(s) of sign {runs}"
-        raise ButterflyError(f"the curves do not form two lobes ({shape})")
+    if len(runs) > 2 or not runs:
+        shape = "no lobe" if not runs else f"{len(runs)} lobes of sign {runs}"
+        raise ButterflyError(f"the curves do not form a butterfly ({shape})")
 
-    q_low = np.abs(gap[signs == runs[0]])
-    q_high = np.abs(gap[signs == runs[1]])
-    return float(q_low.max()), float(q_high.max())
+    # take a missing lobe as zero
+    # A cell that has lost one stable state gives a single lobe, and its hold SNM is zero
+    # rather than unmeasured. The lobe with Q low lies where the first curve is above.
+    lobe = {sign: float(np.abs(gap[signs == sign]).max()) if sign in runs else 0.0 for sign in (1, -1)}
+    return lobe[1], lobe[-1]
 
 
 def hold_snm(folder):

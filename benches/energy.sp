@@ -1,0 +1,62 @@
+* weyrbl read energy per word
+.csparam vhalf={vdd/2}
+.include array_harness.inc
+.include stimulus/energy.ic
+
+* read row 3, row 12, then row 3 again from the second clock edge on
+vnext_re next_re 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
+vnext_we next_we 0 0
+vnext_a0 next_a0 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd})
+vnext_a1 next_a1 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd})
+vnext_a2 next_a2 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0)
+vnext_a3 next_a3 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0)
+vnext_d0 next_d0 0 0
+vnext_d1 next_d1 0 0
+vnext_d2 next_d2 0 0
+vnext_d3 next_d3 0 0
+vnext_d4 next_d4 0 0
+vnext_d5 next_d5 0 0
+vnext_d6 next_d6 0 0
+vnext_d7 next_d7 0 0
+vnext_d8 next_d8 0 0
+vnext_d9 next_d9 0 0
+vnext_d10 next_d10 0 0
+vnext_d11 next_d11 0 0
+vnext_d12 next_d12 0 0
+vnext_d13 next_d13 0 0
+vnext_d14 next_d14 0 0
+vnext_d15 next_d15 0 0
+
+.control
+set num_threads=1
+save i(vdd) v(vdd) v(q0) v(q15)
+tran 20p 85n 0 50p
+rusage time
+
+* check that both reads toggled Q
+let rise_q0 = -1
+let fall_q0 = -1
+let rise_q15 = -1
+let fall_q15 = -1
+meas tran rise_q0 when v(q0)=$&vhalf rise=1 from=45n to=65n
+meas tran fall_q0 when v(q0)=$&vhalf fall=1 from=65n to=85n
+meas tran rise_q15 when v(q15)=$&vhalf rise=1 from=45n to=65n
+meas tran fall_q15 when v(q15)=$&vhalf fall=1 from=65n to=85n
+
+* supply charge over each read cycle
+meas tran charge_read_one integ i(vdd) from=45n to=65n
+meas tran charge_read_zero integ i(vdd) from=65n to=85n
+meas tran supply avg v(vdd) from=45n to=85n
+let energy_one = -charge_read_one*supply*1e12
+let energy_zero = -charge_read_zero*supply*1e12
+print energy_one energy_zero
+
+* print nothing unless every read toggled Q
+if rise_q0 < 0 | fall_q0 < 0 | rise_q15 < 0 | fall_q15 < 0
+  echo "energy bench: a read did not toggle Q, no figure"
+else
+  let read_energy_pj = max(energy_one, energy_zero)
+  print read_energy_pj
+end
+.endc
+.end
