@@ -1,8 +1,8 @@
 * weyrbl control and input registers
 
-.subckt weyrbl_control_inv A Y VDD VSS wn=0.3u wp=0.6u ln=0.13u lp=0.13u
-xn Y A VSS VSS sg13_lv_nmos w={wn} l={ln} ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
-xp Y A VDD VDD sg13_lv_pmos w={wp} l={lp} ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+.subckt weyrbl_control_inv A Y VDD VSS wn=0.3u wp=0.6u lengthn=0.13u lengthp=0.13u
+xn Y A VSS VSS sg13_lv_nmos w={wn} l={lengthn} ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+xp Y A VDD VDD sg13_lv_pmos w={wp} l={lengthp} ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
 .ends weyrbl_control_inv
 
 .subckt weyrbl_control_nand2 A B Y VDD VSS wn=0.6u wp=0.6u
@@ -61,10 +61,10 @@ xregister_we WE CLK CLKB WEQ VDD VSS weyrbl_control_flop
 
 * delay CLK past register and predecoder settling
 * long channels set the delay with few stages and track the logic over corners
-xdelay1 CLK DELAY1 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u ln=0.5u lp=0.5u
-xdelay2 DELAY1 DELAY2 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u ln=0.5u lp=0.5u
-xdelay3 DELAY2 DELAY3 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u ln=0.5u lp=0.5u
-xdelay4 DELAY3 DELAY4 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u ln=0.5u lp=0.5u
+xdelay1 CLK DELAY1 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
+xdelay2 DELAY1 DELAY2 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
+xdelay3 DELAY2 DELAY3 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
+xdelay4 DELAY3 DELAY4 VDD VSS weyrbl_control_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
 
 * form CLKD, rising late and falling with CLK
 xclockd_n CLK DELAY4 CLKDN VDD VSS weyrbl_control_nand2 wn=0.6u wp=0.6u
