@@ -12,7 +12,7 @@ BITS = 16
 MASK = (1 << BITS) - 1
 HERE = Path(__file__).resolve().parent / "stimulus"
 READ_ROW = 5
-LATCH_Q, LATCH_QB = "qlatch", "qblatch"
+LATCH_Q, LATCH_QB = "qi", "qbi"
 
 
 def checkerboard_word(address):
