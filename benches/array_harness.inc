@@ -14,8 +14,7 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock and sense phase through kit buffers, held low when clock_on is 0
-.param clock_on=1
+* clock and sense phase through kit buffers, held low when the deck sets clock_on to 0
 vclock clock_source 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n 20n)
 xclock clk clock_source vbench 0 sg13g2_buf_8
 vsae sae_source 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n 20n)

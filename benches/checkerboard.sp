@@ -1,4 +1,5 @@
 * weyrbl checkerboard write and read-back
+.param clock_on=1
 .include array_harness.inc
 .include stimulus/checkerboard.inc
 

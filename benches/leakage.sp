@@ -40,8 +40,9 @@ let drift = abs(current_late - current_early)/abs(current_late)
 print drift
 
 * print nothing unless the current has settled within 2 percent
-if drift > 0.02
+if drift gt 0.02
   echo "leakage bench: hold current still moving, no figure"
+  quit 1
 else
   let leakage_per_bit_na = -current_late/256*1e9
   print leakage_per_bit_na

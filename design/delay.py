@@ -2,12 +2,13 @@
 """Gate delay tables."""
 
 import csv
+import io
 import os
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +28,8 @@ LOADS_FF = (2, 5, 10, 20, 50)
 EDGE_PS = 50
 STOP_NS = 12
 STEP_PS = 5
+WORKERS = 2
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 SUBCIRCUITS = """
 * gates of unit size, widths scaled by k
@@ -95,41 +98,65 @@ def deck(cell, process, vdd, temp):
         "set num_threads=1",
         f"save in {nodes}",
         f"tran {STEP_PS}p {STOP_NS}n 0 {STEP_PS}p",
+        "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
+def spiceinit():
+    """ngspice start-up file with the kit's paths written out."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    needed = [kit / "models" / "cornerMOSlv.lib"] + [kit / "osdi" / name for name in OSDI_MODELS]
+    missing = [str(path) for path in needed if not path.is_file()]
+    if missing:
+        raise SimulationError(f"the kit lacks {', '.join(missing)} (check PDK_ROOT)")
+    lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]
+    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI_MODELS]
+    return "\n".join(lines) + "\n"
+
+
 def run_ngspice(folder, text):
     """Run one deck in batch mode in its own folder; raise on any failure."""
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
     text = (folder / "run.log").read_text()
     if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}")
+        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}, see run.log")
     for marker in ("Error", "error:", "Timestep too small", "failed"):
         if marker in text:
-            raise SimulationError(f"{folder}: ngspice log holds '{marker}'")
+            raise SimulationError(f"{folder}: run.log holds '{marker}'")
     return text
+
+
+def report(message):
+    """Print one whole line, so that the two workers' lines do not interleave."""
+    sys.stdout.write(f"{message}\n")
+    sys.stdout.flush()
 
 
 def simulate(corner, cell):
     process, vdd, temp = CORNERS[corner]
     folder = RUNS / f"{cell}_{corner}"
-    print(f"delay: {cell} at {corner} ({process}, {vdd:.2f} V, {temp} C)", flush=True)
+    report(f"delay: {cell} at {corner} ({process}, {vdd:.2f} V, {temp} C)")
     log = run_ngspice(folder, deck(cell, process, vdd, temp))
 
     # read every measure, each must have found its edge
     found = {}
     for match in re.finditer(r"^(rise|fall)(\d+)\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE):
-        found[(match.group(1), int(match.group(2)))] = float(match.group(3))
+        key = (match.group(1), int(match.group(2)))
+        if key in found:
+            raise SimulationError(f"{folder}: measure {key[0]}{key[1]} is printed twice")
+        found[key] = float(match.group(3))
     rows = []
     for number, (scale, load) in enumerate(cases()):
         delay = {}
@@ -149,9 +176,11 @@ def plot(rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
+    plt.rcParams.update({"font.size": 7})
     cells = list(PINS)
-    figure, axes = plt.subplots(1, len(cells), figsize=(13, 4.6), sharey=True)
+    figure, axes = plt.subplots(1, len(cells), figsize=(8.0, 5.0), sharey=True)
     colours = plt.cm.viridis([0.0, 0.3, 0.6, 0.85])
     for axis, cell in zip(axes, cells):
         for colour, scale in zip(colours, SCALES):
@@ -159,37 +188,50 @@ def plot(rows):
                 chosen = [row for row in rows if row["cell"] == cell and row["scale"] == scale
                           and row["corner"] == corner]
                 worst = [max(row["rise_ps"], row["fall_ps"]) for row in chosen]
+                label = f"{scale}x" if corner == "typical" else None
                 axis.loglog([row["load_ff"] for row in chosen], worst, style, color=colour,
-                            markersize=3, label=f"{scale}x, {corner}")
+                            linewidth=0.9, markersize=3, label=label)
         axis.set_title(cell)
         axis.set_xlabel("load (fF)")
+        axis.set_xticks(LOADS_FF, [str(load) for load in LOADS_FF])
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+        axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
         axis.grid(True, which="both", alpha=0.3)
     axes[0].set_ylabel("slower of rise and fall delay (ps)")
-    axes[0].legend(fontsize=7, ncol=2)
-    figure.suptitle(f"Gate delay at typical (tt, 1.20 V, 25 C, solid) and slow (ss, 1.08 V, 105 C, dashed), "
-                    f"{EDGE_PS} ps input ramp")
-    figure.text(0.01, 0.01, "Made by design/delay.py from ngspice transient runs on sg13_lv devices", fontsize=8)
-    figure.tight_layout(rect=(0, 0.03, 1, 0.95))
+    axes[0].legend(fontsize=6)
+    figure.suptitle(f"typical (tt, 1.20 V, 25 C) solid, slow (ss, 1.08 V, 105 C) dashed, "
+                    f"{EDGE_PS} ps input ramp, from design/delay.py", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1, 0.96))
+
+    # Save with a palette of 128 colours to keep the committed image small.
+    from PIL import Image
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
     PLOT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PLOT, dpi=90)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(PLOT, optimize=True)
 
 
 def main():
     if "PDK_ROOT" not in os.environ:
         print("delay: PDK_ROOT is not set", file=sys.stderr)
         return 2
-    OUT.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(OUT, ignore_errors=True)
+    OUT.mkdir(parents=True)
 
     # simulate every cell and corner, two runs at a time
     jobs = [(corner, cell) for corner in CORNERS for cell in PINS]
-    rows = []
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            for result in pool.map(lambda job: simulate(*job), jobs):
-                rows += result
-    except SimulationError as error:
-        print(f"delay: {error}", file=sys.stderr)
-        return 1
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(simulate, corner, cell): (corner, cell) for corner, cell in jobs}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+                report(f"delay: {len(results)} of {len(jobs)} runs done")
+        except SimulationError as error:
+            pool.shutdown(cancel_futures=True)
+            print(f"delay: {error}", file=sys.stderr)
+            return 1
+    rows = [row for job in jobs for row in results[job]]
 
     # write the table
     path = OUT / "delay.csv"
@@ -208,7 +250,7 @@ def main():
                   f"fall {row['fall_ps']:6.1f} ps")
 
     plot(rows)
-    print(f"delay: wrote {PLOT.relative_to(ROOT)}")
+    print(f"delay: wrote {PLOT.relative_to(ROOT)} ({PLOT.stat().st_size // 1024} kB)")
     return 0
 
 

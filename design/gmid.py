@@ -2,12 +2,13 @@
 """sg13_lv gm/ID tables."""
 
 import csv
+import io
 import math
 import os
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,9 @@ VGS_MAX = 1.32
 VGS_STEP = 0.01
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 DIFFUSION_UM = 0.34
+WORKERS = 2
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 class SimulationError(Exception):
@@ -75,22 +79,41 @@ def deck(device, process, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, text):
+def spiceinit():
+    """ngspice start-up file with the kit's paths written out."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    needed = [kit / "models" / "cornerMOSlv.lib"] + [kit / "osdi" / name for name in OSDI_MODELS]
+    missing = [str(path) for path in needed if not path.is_file()]
+    if missing:
+        raise SimulationError(f"the kit lacks {', '.join(missing)} (check PDK_ROOT)")
+    lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]
+    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI_MODELS]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, text, outputs=()):
     """Run one deck in batch mode in its own folder; raise on any failure."""
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+
+    # Clear the last run's results, so that a failed run cannot leave them behind.
+    for name in ("run.log",) + tuple(outputs):
+        (folder / name).unlink(missing_ok=True)
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on the PATH") from None
     text = (folder / "run.log").read_text()
     if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}, see run.log")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "failed"):
         if marker in text:
-            raise SimulationError(f"{folder}: ngspice log holds '{marker}'")
+            raise SimulationError(f"{folder}: run.log holds '{marker}'")
     return text
 
 
@@ -112,11 +135,17 @@ def read_wrdata(path, expected):
     return columns
 
 
+def report(message):
+    """Print one whole line, so that the two workers' lines do not interleave."""
+    sys.stdout.write(f"{message}\n")
+    sys.stdout.flush()
+
+
 def sweep(corner, device):
     process, vdd, temp = CORNERS[corner]
     folder = RUNS / f"{device}_{corner}"
-    print(f"gmid: {device} at {corner} ({process}, {vdd:.2f} V, {temp} C)", flush=True)
-    run_ngspice(folder, deck(device, process, vdd, temp))
+    report(f"gmid: {device} at {corner} ({process}, {vdd:.2f} V, {temp} C)")
+    run_ngspice(folder, deck(device, process, vdd, temp), outputs=("sweep.txt",))
     names = [
         f"@n.xm{index}.nsg13_lv_{device}[{quantity}]"
         for index in range(len(LENGTHS_UM))
@@ -128,14 +157,19 @@ def sweep(corner, device):
     if len(vgs) != int(round(VGS_MAX / VGS_STEP)) + 1:
         raise SimulationError(f"{folder}: {len(vgs)} sweep points")
 
+    # PSP gives cgg without the overlaps, so they are added back for the total gate load.
     rows = []
+    limit = 1 / (BOLTZMANN_OVER_CHARGE * (temp + 273.15))
     for index, length in enumerate(LENGTHS_UM):
         value = {q: columns[f"@n.xm{index}.nsg13_lv_{device}[{q}]"] for q in QUANTITIES}
         current = np.abs(value["ids"])
         gate = np.abs(value["cgg"]) + np.abs(value["cgsol"]) + np.abs(value["cgdol"])
+        if np.any(current <= 0) or np.any(value["gds"] <= 0):
+            raise SimulationError(f"{folder}: L = {length} um has no drain current or gds somewhere")
+        ratio = value["gm"] / current
+        if np.any(ratio <= 0) or np.any(ratio > limit):
+            raise SimulationError(f"{folder}: L = {length} um has gm/ID outside 0 .. q/kT = {limit:.1f} /V")
         for point in range(len(vgs)):
-            if current[point] <= 0:
-                raise SimulationError(f"{folder}: no drain current at VGS = {vgs[point]:.2f} V")
             rows.append({
                 "device": f"sg13_lv_{device}",
                 "corner": corner,
@@ -146,7 +180,7 @@ def sweep(corner, device):
                 "vgs": round(float(vgs[point]), 4),
                 "id_a": current[point],
                 "id_per_w_ua_um": 1e6 * current[point] / WIDTH_UM,
-                "gm_id": value["gm"][point] / current[point],
+                "gm_id": ratio[point],
                 "gm_gds": value["gm"][point] / value["gds"][point],
                 "cgg_f": gate[point],
                 "ft_ghz": value["gm"][point] / (2 * math.pi * gate[point]) / 1e9,
@@ -163,14 +197,20 @@ def write_csv(path, rows):
                              for key, value in row.items()})
 
 
-def summary(rows):
-    """gm/ID, gm/gds and fT at an ID/W of 1 uA/um, one line per length."""
+def summary(rows, density=1.0):
+    """gm/ID, gm/gds and fT at one ID/W (uA/um) for every length, interpolated in log ID/W."""
+    points = []
     for length in LENGTHS_UM:
         chosen = [row for row in rows if row["l_um"] == length]
-        density = np.array([row["id_per_w_ua_um"] for row in chosen])
-        point = chosen[int(np.argmin(np.abs(np.log(density))))]
-        print(f"  L = {length:4.2f} um at {point['id_per_w_ua_um']:.2f} uA/um: VGS {point['vgs']:.2f} V, "
-              f"gm/ID {point['gm_id']:.1f} /V, gm/gds {point['gm_gds']:.1f}, fT {point['ft_ghz']:.2f} GHz")
+        log_density = np.log([row["id_per_w_ua_um"] for row in chosen])
+        if np.any(np.diff(log_density) <= 0):
+            raise SimulationError(f"{rows[0]['device']} at {rows[0]['corner']}: ID does not rise with VGS")
+        point = {key: rows[0][key] for key in ("device", "corner", "vdd", "temp")}
+        point.update(l_um=length, id_per_w_ua_um=density)
+        for key in ("vgs", "gm_id", "gm_gds", "ft_ghz"):
+            point[key] = float(np.interp(np.log(density), log_density, [row[key] for row in chosen]))
+        points.append(point)
+    return points
 
 
 def plot(tables):
@@ -178,60 +218,85 @@ def plot(tables):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(11, 8.5))
+    plt.rcParams.update({"font.size": 7})
+    figure, axes = plt.subplots(2, 2, figsize=(8.0, 5.0))
     colours = plt.cm.viridis(np.linspace(0, 0.9, len(LENGTHS_UM)))
     for row_index, device in enumerate(DEVICES):
         for corner, style in (("typical", "-"), ("slow", "--")):
             rows = tables[(device, corner)]
             for colour, length in zip(colours, LENGTHS_UM):
                 chosen = [row for row in rows if row["l_um"] == length and row["vgs"] > 0]
-                label = f"L = {length} um, {corner}"
-                density = [row["id_per_w_ua_um"] for row in chosen]
+                label = f"L = {length} um" if corner == "typical" else None
                 ratio = [row["gm_id"] for row in chosen]
-                axes[row_index][0].semilogx(density, ratio, style, color=colour, label=label)
-                axes[row_index][1].plot([row["vgs"] for row in chosen], ratio, style, color=colour, label=label)
+                axes[row_index][0].semilogx([row["id_per_w_ua_um"] for row in chosen], ratio, style,
+                                            color=colour, linewidth=0.9, label=label)
+                axes[row_index][1].semilogy(ratio, [row["ft_ghz"] for row in chosen], style,
+                                            color=colour, linewidth=0.9, label=label)
         axes[row_index][0].set_xlabel("ID/W (uA/um)")
-        axes[row_index][1].set_xlabel("|VGS| (V)")
+        axes[row_index][0].set_ylabel("gm/ID (1/V)")
+        axes[row_index][0].set_xlim(1e-4, 1e3)
+        axes[row_index][1].set_xlabel("gm/ID (1/V)")
+        axes[row_index][1].set_ylabel("gm/(2 pi Cgg) (GHz)")
+        axes[row_index][1].set_ylim(1e-2, 1e2)
         for axis in axes[row_index]:
-            axis.set_ylabel("gm/ID (1/V)")
             axis.set_title(f"sg13_lv_{device}, W = {WIDTH_UM} um, |VDS| = VDD/2")
             axis.grid(True, which="both", alpha=0.3)
-        axes[row_index][0].set_xlim(1e-4, 1e3)
-    axes[0][1].legend(fontsize=7, ncol=2)
-    figure.suptitle("gm/ID at typical (tt, 1.20 V, 25 C, solid) and slow (ss, 1.08 V, 105 C, dashed)")
-    figure.text(0.01, 0.005, "Made by design/gmid.py from ngspice DC sweeps of the IHP SG13G2 PSP models",
-                fontsize=8)
-    figure.tight_layout(rect=(0, 0.02, 1, 0.97))
+    axes[0][1].legend(fontsize=6)
+    figure.suptitle("typical (tt, 1.20 V, 25 C) solid, slow (ss, 1.08 V, 105 C) dashed, "
+                    "from design/gmid.py", fontsize=8)
+    figure.tight_layout(rect=(0, 0, 1, 0.96))
+
+    # Save with a palette of 128 colours to keep the committed image small.
+    from PIL import Image
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
     PLOT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PLOT, dpi=90)
+    Image.open(buffer).convert("RGB").quantize(colors=128).save(PLOT, optimize=True)
 
 
 def main():
     if "PDK_ROOT" not in os.environ:
         print("gmid: PDK_ROOT is not set", file=sys.stderr)
         return 2
-    OUT.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(OUT, ignore_errors=True)
+    OUT.mkdir(parents=True)
 
     # sweep every device and corner, two runs at a time
     jobs = [(corner, device) for corner in CORNERS for device in DEVICES]
     tables = {}
-    try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            for (corner, device), rows in zip(jobs, pool.map(lambda job: sweep(*job), jobs)):
-                tables[(device, corner)] = rows
-    except SimulationError as error:
-        print(f"gmid: {error}", file=sys.stderr)
-        return 1
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(sweep, corner, device): (device, corner) for corner, device in jobs}
+        try:
+            for future in as_completed(futures):
+                tables[futures[future]] = future.result()
+                report(f"gmid: {len(tables)} of {len(jobs)} sweeps done")
+        except SimulationError as error:
+            pool.shutdown(cancel_futures=True)
+            print(f"gmid: {error}", file=sys.stderr)
+            return 1
 
-    # write tables and summary
+    # write one table per device and corner
     for (device, corner), rows in sorted(tables.items()):
         path = OUT / f"{device}_{corner}.csv"
         write_csv(path, rows)
         print(f"gmid: wrote {path.relative_to(ROOT)}")
-        summary(rows)
+
+    # summarize at 1 uA/um
+    try:
+        points = [point for key in sorted(tables) for point in summary(tables[key])]
+    except SimulationError as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
+    for point in points:
+        print(f"  {point['device']:12s} {point['corner']:8s} L = {point['l_um']:4.2f} um at 1 uA/um: "
+              f"VGS {point['vgs']:.3f} V, gm/ID {point['gm_id']:.1f} /V, gm/gds {point['gm_gds']:.1f}, "
+              f"fT {point['ft_ghz']:.2f} GHz")
+    path = OUT / "summary.csv"
+    write_csv(path, points)
+    print(f"gmid: wrote {path.relative_to(ROOT)}")
 
     plot(tables)
-    print(f"gmid: wrote {PLOT.relative_to(ROOT)}")
+    print(f"gmid: wrote {PLOT.relative_to(ROOT)} ({PLOT.stat().st_size // 1024} kB)")
     return 0
 
 

@@ -45,16 +45,21 @@ def q_edges(bit, words):
     return edges
 
 
-def write_case(folder, words=None, extra_edges=None, order=None, stop_ns=STOP_NS):
+def write_case(folder, words=None, extra_edges=None, order=None, stop_ns=STOP_NS, saeg=SAEG_HIGH,
+               bumps=None):
     """Write readback.txt and expect.txt in folder; return the expect path."""
     words = words or [word for _, _, word in READS]
     extra_edges = extra_edges or {}
+    bumps = bumps or {}
     time = np.round(np.arange(0.0, stop_ns + STEP_NS / 2, STEP_NS), 6) * 1e-9
     columns = {"time": time}
     for bit in range(BITS):
         edges = sorted(q_edges(bit, words) + extra_edges.get(bit, []))
         columns[f"v(q{bit})"] = ramp(time * 1e9, edges, 0)
-    columns["v(xarr.saeg)"] = ramp(time * 1e9, [edge for window in SAEG_HIGH for edge in window], 0)
+        if bit in bumps:
+            start, end, height = bumps[bit]
+            columns[f"v(q{bit})"] += height * ramp(time * 1e9, [start, end], 0)
+    columns["v(xarr.saeg)"] = ramp(time * 1e9, [edge for window in saeg for edge in window], 0)
     names = ["time"] + (order or [name for name in columns if name != "time"])
     lines = [" ".join(names)]
     for row in range(len(time)):
@@ -118,6 +123,27 @@ def test_stray_edge_flips_a_read(tmp_path):
     # Q0 of word 3 is 1; it drops after the window, through the sample, and recovers
     result = run_script(tmp_path, write_case(tmp_path, extra_edges={0: [18.0, 30.0]}))
     assert figures(result) == {"reads_checked": 2, "read_errors": 1, "stray_edges": 2, "bit_errors": 3}
+
+
+# Q2 is 0 in word 3 and 1 in word 9, so it rises only in the second window (35 .. 37 ns).
+# Each crossing lies 0.1 ns after the edge time, and so does each SAEG crossing.
+@pytest.mark.parametrize("edges, stray", [
+    ([15.5, 16.5], 0),
+    ([16.5, 17.5], 1),
+    ([34.5, 36.0], 1),
+    ([44.0, 46.0], 2),
+])
+def test_edges_against_saeg_window(tmp_path, edges, stray):
+    result = run_script(tmp_path, write_case(tmp_path, extra_edges={2: edges}))
+    assert figures(result) == {"reads_checked": 2, "read_errors": 0, "stray_edges": stray, "bit_errors": stray}
+
+
+# A bump of Q2 between the windows counts only if it passes half of SIGNOFF_VDD.
+# The last case reads 1.2 V waves against a 1.0 V supply.
+@pytest.mark.parametrize("height, vdd, stray", [(0.4, VDD, 0), (0.6, VDD, 2), (0.45, 1.0, 2)])
+def test_partial_bump_against_half_supply(tmp_path, height, vdd, stray):
+    result = run_script(tmp_path, write_case(tmp_path, bumps={2: (25.0, 27.0, height)}), vdd=vdd)
+    assert figures(result)["stray_edges"] == stray
 
 
 def test_edges_before_first_window_are_settling(tmp_path):
@@ -186,6 +212,10 @@ def test_missing_saeg(tmp_path):
     names = [f"v(q{bit})" for bit in range(BITS)]
     expect = write_case(tmp_path, order=names)
     assert run_script(tmp_path, expect).returncode != 0
+
+
+def test_saeg_never_rises(tmp_path):
+    assert run_script(tmp_path, write_case(tmp_path, saeg=[])).returncode != 0
 
 
 def test_empty_expect(tmp_path):

@@ -123,11 +123,12 @@ def test_header_only(tmp_path):
     assert run_script(tmp_path).returncode != 0
 
 
-def test_garbled_line(tmp_path):
+@pytest.mark.parametrize("value", ["nan(ind)", "nan", "inf", "1.2e-01 3.0e-01"])
+def test_garbled_line(tmp_path, value):
     write_butterfly(tmp_path, 1.0, (0.3, 0.7), (0.3, 0.7))
     path = tmp_path / "snm_qb.txt"
     lines = path.read_text().splitlines()
-    lines[100] = " 1.9800000e-01  nan(ind)"
+    lines[100] = f" 1.9800000e-01  {value}"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(snm.ButterflyError):
         snm.hold_snm(tmp_path)
