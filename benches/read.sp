@@ -60,34 +60,34 @@ foreach stored 0 1
     set other = "$&index"
     setplot tran$run
 
-    * sense instant just before SAEG rises
+    * access from RWL at its driver to Q
     meas tran rwl_rise when v(xarr.rwl5)=$&vhalf rise=1 from=20n
-    meas tran sense_start when v(xarr.saeg)=$&vsaeg rise=1 from=20n
-    let sense_at = sense_start - 20p
-
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      * access from RWL at its driver to Q
       meas tran q_edge when v(q$column)=$&vhalf cross=1 from=20n
       let delay = q_edge - rwl_rise
       if delay gt $access
         set access = "$&delay"
       end
+    end
 
-      * window from RBL against VREFI
-      meas tran rbl find v(xarr.xcol$column.rbl) at=$&sense_at
-      meas tran vrefi find v(xarr.vrefi) at=$&sense_at
+    * window from RBL against VREFI just before SAEG rises
+    meas tran sense_start when v(xarr.saeg)=$&vsaeg rise=1 from=20n
+    let sense_at = sense_start - 20p
+    meas tran vrefi find v(xarr.vrefi) at=$&sense_at
+    foreach bitline xarr.xcol0.rbl xarr.xcol1.rbl xarr.xcol2.rbl xarr.xcol3.rbl xarr.xcol4.rbl xarr.xcol5.rbl xarr.xcol6.rbl xarr.xcol7.rbl xarr.xcol8.rbl xarr.xcol9.rbl xarr.xcol10.rbl xarr.xcol11.rbl xarr.xcol12.rbl xarr.xcol13.rbl xarr.xcol14.rbl xarr.xcol15.rbl
+      meas tran rbl find v($bitline) at=$&sense_at
       let margin = (2*$stored - 1)*(rbl - vrefi)
       if margin lt $window
         set window = "$&margin"
       end
-      set rbl = "$&rbl"
 
-      * shift against the same column read with the other rows at 0
+      * shift against the same bitline read with the other rows at 0
       if $unselected eq 1
+        set rbl = "$&rbl"
         setplot tran$other
         meas tran other_start when v(xarr.saeg)=$&vsaeg rise=1 from=20n
         let other_at = other_start - 20p
-        meas tran rbl_zero find v(xarr.xcol$column.rbl) at=$&other_at
+        meas tran rbl_zero find v($bitline) at=$&other_at
         let difference = abs($rbl - rbl_zero)
         if difference gt $shift
           set shift = "$&difference"
