@@ -14,10 +14,11 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock and sense phase through kit buffers, held low when the deck sets clock_on to 0
-vclock clock_source 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n 20n)
+* clock and sense phase through kit buffers
+* With clock_on at 0 both stay low and their period stretches to 1 s, so a hold run has no edges to step through.
+vclock clock_source 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})
 xclock clk clock_source vbench 0 sg13g2_buf_8
-vsae sae_source 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n 20n)
+vsae sae_source 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n {20n + (1-clock_on)*1})
 xsae sae sae_source vbench 0 sg13g2_buf_2
 
 * controller flops, cleared for the first edge

@@ -30,12 +30,12 @@ vnext_d15 next_d15 0 0
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 2u 0 20n
+tran 2n 1u 0 50n
 rusage time
 
 * settled current over the last two windows
-meas tran current_early avg i(vdd) from=1.6u to=1.8u
-meas tran current_late avg i(vdd) from=1.8u to=2u
+meas tran current_early avg i(vdd) from=0.6u to=0.8u
+meas tran current_late avg i(vdd) from=0.8u to=1u
 let drift = abs(current_late - current_early)/abs(current_late)
 print drift
 

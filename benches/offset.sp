@@ -7,16 +7,16 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* sense phase through a kit buffer, one decision every 20 ns
-vsae sae_source 0 pulse(0 {vdd} 5n 50p 50p 6n 20n)
+* one sense phase through a kit buffer
+vsae sae_source 0 pulse(0 {vdd} 2n 50p 50p 3n 20n)
 xsae saeg sae_source vbench 0 sg13g2_buf_2
 
-* sense amplifier with a one-cell output load
+* sense amplifier with a one-gate output load
 xdut inp inn saeg q vdd 0 weyrbl_sense
 xload qn q vbench 0 sg13g2_inv_1
 xwire_q q 0 cparasitic c=5f
 
-* read bitline in hold, as in one column
+* read bitline of one column in hold, half the cells at 0
 xcell0 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
 xcell1 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
 xcell2 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
@@ -33,83 +33,91 @@ xcell12 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
 xcell13 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
 xcell14 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
 xcell15 0 0 vdd vdd vdd inp vdd 0 weyrbl_bitcell
+.ic v(xcell0.q)={0*vdd} v(xcell0.qb)={1*vdd}
+.ic v(xcell1.q)={1*vdd} v(xcell1.qb)={0*vdd}
+.ic v(xcell2.q)={0*vdd} v(xcell2.qb)={1*vdd}
+.ic v(xcell3.q)={1*vdd} v(xcell3.qb)={0*vdd}
+.ic v(xcell4.q)={0*vdd} v(xcell4.qb)={1*vdd}
+.ic v(xcell5.q)={1*vdd} v(xcell5.qb)={0*vdd}
+.ic v(xcell6.q)={0*vdd} v(xcell6.qb)={1*vdd}
+.ic v(xcell7.q)={1*vdd} v(xcell7.qb)={0*vdd}
+.ic v(xcell8.q)={0*vdd} v(xcell8.qb)={1*vdd}
+.ic v(xcell9.q)={1*vdd} v(xcell9.qb)={0*vdd}
+.ic v(xcell10.q)={0*vdd} v(xcell10.qb)={1*vdd}
+.ic v(xcell11.q)={1*vdd} v(xcell11.qb)={0*vdd}
+.ic v(xcell12.q)={0*vdd} v(xcell12.qb)={1*vdd}
+.ic v(xcell13.q)={1*vdd} v(xcell13.qb)={0*vdd}
+.ic v(xcell14.q)={0*vdd} v(xcell14.qb)={1*vdd}
+.ic v(xcell15.q)={1*vdd} v(xcell15.qb)={0*vdd}
 xprecharge inp vdd vdd weyrbl_precharge
+xbalance inp 0 cap_cmim w=3.6u l=3.6u
 xwire_rbl inp 0 cparasitic c=6f
 
-* one sixteenth of the reference network
+* reference network of the array from a 50 Ohm source
+* The other fifteen latches kick VREFI exactly as this one does, so a current-controlled
+* source of fifteen times the current into this latch's reference input stands in for them.
 vref ref_source 0 {vdd-0.25}
-rref ref_source ref0 50
-xreference_r0 ref0 ref1 0 rppd w=1u l=18.5u
-xreference_r1 ref1 ref2 0 rppd w=1u l=18.5u
-xreference_r2 ref2 ref3 0 rppd w=1u l=18.5u
-xreference_r3 ref3 ref4 0 rppd w=1u l=18.5u
-xreference_r4 ref4 ref5 0 rppd w=1u l=18.5u
-xreference_r5 ref5 ref6 0 rppd w=1u l=18.5u
-xreference_r6 ref6 ref7 0 rppd w=1u l=18.5u
-xreference_r7 ref7 ref8 0 rppd w=1u l=18.5u
-xreference_r8 ref8 ref9 0 rppd w=1u l=18.5u
-xreference_r9 ref9 ref10 0 rppd w=1u l=18.5u
-xreference_r10 ref10 ref11 0 rppd w=1u l=18.5u
-xreference_r11 ref11 ref12 0 rppd w=1u l=18.5u
-xreference_r12 ref12 ref13 0 rppd w=1u l=18.5u
-xreference_r13 ref13 ref14 0 rppd w=1u l=18.5u
-xreference_r14 ref14 ref15 0 rppd w=1u l=18.5u
-xreference_r15 ref15 inn 0 rppd w=1u l=18.5u
-xreference_c inn 0 cap_cmim w=4.25u l=4.25u
-xwire_inn inn 0 cparasitic c=1f
+rref ref_source vref 50
+xreference_r vref vrefi 0 rppd w=1u l=18.5u
+xreference_c vrefi 0 cap_cmim w=15u l=15u
+xwire_vrefi vrefi 0 cparasitic c=15f
+vreference_in vrefi inn 0
+fother_latches vrefi 0 vreference_in 15
 
-* input difference, a ramp of 0.5 mV a decision from -40 mV to +40 mV, then -150 mV and +150 mV
-vbase base 0 {vdd-0.25}
-vdiff drive base pwl(0 -40m 4.5n -40m 3204.5n 40m 3213n 40m 3213.1n -150m 3233n -150m 3233.1n 150m)
-
-* sample switch
-* The bitline is driven only while the sense amplifier is idle and floats from 0.5 ns before SAEG
-* until after it falls, so the kickback lands on the bitline capacitance as in a read.
-vsample sample 0 pulse(1 0 4.45n 50p 50p 7.45n 20n)
-ssample drive inp sample 0 sample_switch
-.model sample_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13
+* bitline precharged to the trial difference, floating from t=0, output latch at 0
+.param difference=0
+.ic v(inp)={vdd-0.25+difference} v(xdut.qi)=0 v(xdut.qbi)={vdd}
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(saeg) v(q)
-tran 20p 3255n 0 1n
+save v(q)
 
+* Vectors do not survive the reload that alterparam asks for, so the search bounds
+* are kept as control variables.
+set low = -0.06
+set high = 0.06
+
+* check both ends of the search range
+alterparam difference=$low
+reset
+tran 5p 6n
 let vsup = @vdd[dc]
-let half = vsup/2
-let difference = v(inp) - v(inn)
-
-* require a read of 0 at -40 mV
-meas tran q_start find v(q) at=24n
-
-* find the first 0 to 1 decision of the ramp
-let t_flip = 0
-meas tran t_flip when v(q)=$&half rise=1 from=25n to=3224n
-
-* quick reads of 0 and 1 at the end
-let t_read0 = 0
-let t_read1 = 0
-meas tran t_read0 trig v(saeg) val=$&half rise=1 td=3220n targ v(q) val=$&half fall=1 td=3220n
-meas tran t_read1 trig v(saeg) val=$&half rise=1 td=3240n targ v(q) val=$&half rise=1 td=3240n
-meas tran q_read0 find v(q) at=3244n
-meas tran q_read1 find v(q) at=3254n
-
-let reads_ok = (q_start < 0.1*vsup) & (t_flip > 0) & (t_read0 > 0) & (t_read1 > 0) & (q_read0 < 0.1*vsup) & (q_read1 > 0.9*vsup)
-if reads_ok
-  * offset from the differences at the last 0 and first 1 decisions
-  let decision = floor((t_flip - 5n)/20n)
-  let t_one = 5n + decision*20n
-  let t_zero = t_one - 20n
-  meas tran difference_one find difference at=$&t_one
-  meas tran difference_zero find difference at=$&t_zero
-  let offset_mv = 1000*(difference_one + difference_zero)/2
-  let decision_ns = 1e9*t_read0
-  if t_read1 > t_read0
-    let decision_ns = 1e9*t_read1
-  end
-  print offset_mv
-  print decision_ns
-else
-  echo "offset search or quick reads failed"
+meas tran q_low find v(q) at=5.5n
+if q_low gt 0.1*vsup
+  echo "offset below the search range"
   quit 1
 end
+alterparam difference=$high
+reset
+tran 5p 6n
+let vsup = @vdd[dc]
+meas tran q_high find v(q) at=5.5n
+if q_high lt 0.9*vsup
+  echo "offset above the search range"
+  quit 1
+end
+
+* bisect for the difference at which Q turns to 1
+set step = 0
+while $step lt 10
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam difference=$middle
+  reset
+  tran 5p 6n
+  let vsup = @vdd[dc]
+  meas tran q_middle find v(q) at=5.5n
+  if q_middle gt 0.5*vsup
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  let step = $step + 1
+  set step = "$&step"
+end
+rusage time
+
+* signed offset, positive when RBL must sit above VREFI to read 1
+let offset_mv = 1000*($low + $high)/2
+print offset_mv
 .endc

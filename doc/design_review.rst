@@ -38,10 +38,12 @@ and figures come from the schematic unless a row says otherwise.
        droops after back-to-back reads.
      - major
      - An rppd resistor of about 5 kOhm between the VREF pin and VREFI, and a MIM capacitor on
-       VREFI (about 2 ns), so VREFI floats during a decision and settles between reads.
+       VREFI (about 2 ns), so VREFI floats during a decision and settles between reads. Each RBL
+       carries a MIM capacitor of its own, sized so that RBL and one sixteenth of VREFI take the
+       same kickback.
      - ``read`` bench with VREF from a 50 Ohm source, window taken as RBL - VREFI before SAEG.
-       ``offset`` bench with one read bit line on one input and one sixteenth of the VREF network
-       on the other.
+       ``offset`` bench with one read bit line on one input and the array's VREF network on the
+       other, where a current-controlled source of gain 15 draws the other latches' kickback.
    * - R4
      - Hold leakage counted per cell misses the RWLB pull-downs, the sense amplifiers and the
        logic, which together can take the macro past 1.5 nA per bit.
@@ -87,4 +89,6 @@ and figures come from the schematic unless a row says otherwise.
      - The checkerboard sequence writes the checkerboard, then at each address reads the word and
        writes its inverse, then reads every inverse. Two aliased addresses then return the inverse
        where the checkerboard is expected. The sequence is still 64 cycles.
-     - ``checkerboard`` at typical.
+     - ``checkerboard`` at typical, and the cycle-level test ``tests/test_stimulus.py``, which
+       runs the sequence on an array model with the aliasing slip and shows that the new sequence
+       finds it and the plain write-all, read-all sequence does not.

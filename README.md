@@ -1,0 +1,80 @@
+# weyrbl
+
+weyrbl is a 256-bit register SRAM, 16 words by 16 bits, for the always-on domain of a power-management chip. It holds the sequencer table and the fault log, and the controller reads it at 50 MHz. It is built at transistor level on IHP SG13G2 with sg13_lv devices, for a supply of 1.08 to 1.32 V and -40 to 105 C.
+
+Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a four-transistor read buffer: an RWL-gated access NMOS from the read bitline (RBL) to a middle node, a QB-gated NMOS from that node to the row's RWLB line, and a series PMOS pair, gated by RWL and QB, from VDD to the middle node. In hold, RWLB sits at VDD and the middle node is held near VDD whatever the cell stores, so the unselected cells load RBL alike for either data value and no static path exists. Each column compares its RBL with an internal reference VREFI in a StrongARM latch.
+
+```
+ CLK SAE RE WE A[3:0]            D[15:0]                      VREF
+  |   |   |  |   |                  |                           |
+ +v---v---v--v---v---+     +--------v----------------+    +-----v------+
+ | weyrbl_control    |WEN  | weyrbl_write_driver x16 |    | rppd + MIM |
+ | input registers,  +---->| data register, BL/BLB   |    | VREFI      |
+ | delayed enables   |     +--------+----------------+    +-----+------+
+ +--+----------+-----+              | BL, BLB                   |
+    | AQ, RDEN | PCH_N, SAEG        |                           |
+ +--v-------+  +--------------->+---v----------------------+    |
+ | weyrbl_  | WL, RWL, RWLB x16 | weyrbl_column x16        |<---+
+ | decoder  +------------------>| 16 x weyrbl_bitcell      |
+ +----------+                   | weyrbl_precharge on RBL  |
+                                | weyrbl_sense and latch   +--> Q[15:0]
+                                +--------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. A, D, RE and WE are captured on its rising edge, and every row line and bitline driver is off while it is low. |
+| SAE | input | Sense phase of the system clock, rising 3.0 ns after CLK and falling before CLK falls. Gated inside with the registered read enable. |
+| RE | input | Read enable, captured at the rising edge of CLK. |
+| WE | input | Write enable, captured at the rising edge of CLK. |
+| A[3:0] | input | Word address. |
+| D[15:0] | input | Write data. |
+| Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. |
+| VREF | input | Read reference, 250 mV below VDD. It reaches VREFI through a 5 kOhm rppd resistor, so any source impedance serves. |
+| VDD, VSS | supply | 1.08 to 1.32 V. |
+
+## Timing
+
+A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Drive A, D, RE and WE from rising-edge flip-flops on CLK, as the benches do with sg13g2_dfrbpq_1. RE and WE must not both be high.
+
+| Event | Time after CLK rises | Run |
+|---|---|---|
+| SAE rises | 3.0 ns | bench clock |
+| Q valid at typical | RWL plus READ_ACCESS_TT ns | read, typical, schematic |
+| SAE falls, before CLK falls | 9.2 ns | bench clock |
+| CLK falls, precharge on | 10 ns | bench clock |
+
+The setup and hold times of the input registers have not been characterised yet. The registers sit one inverter behind the CLK pin, and the benches launch the inputs from standard-cell flip-flops on the same edge.
+
+## Using the project
+
+The project needs these tools on the PATH: `signoff` (the sign-off command; only its last line SIGNOFF PASS means signed off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make, git and patch. `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian packages.
+
+To run the main job, the checkerboard through the whole array at typical, which prints its bit errors:
+
+    make main
+
+To run the tests that CI runs (the pytest tests, then `signoff run` on every configuration in `signoff/`), with the set-up of a fresh machine:
+
+    .ci/run
+
+`make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`.
+
+CI_TIME
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `cells/` | One SPICE subcircuit per block, hand-written, and `make_netlists.py`, which types out the regular column and array netlists |
+| `benches/` | ngspice decks, the shared whole-array harness, the stimulus generator and the post scripts that count read errors and measure the SNM |
+| `design/` | gm/ID and delay table scripts |
+| `signoff/` | The configuration, the locked limits and the list of what is still open (`signoff/pending`) |
+| `tests/` | pytest tests of the measurement and stimulus scripts, and the planted circuit fault |
+| `doc/` | Datasheet, design review table, design failures and plots |

@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures come from the schematic at the typical corner unless an entry says otherwise.
+
+## The offset bench loaded VREFI with sixteen resistors
+
+The first offset bench built one sixteenth of the VREF network as sixteen rppd resistors in series with one sixteenth of the MIM capacitor. The resistors' own substrate capacitance then loaded the reference input with about 30 fF, sixteen times the area of the real network, and the bench reported an offset far outside its search range. The bench now carries the array's own network (one rppd and the full MIM capacitor), and a current-controlled source of gain 15 draws the kickback of the other fifteen latches from VREFI.
+
+## Kickback on RBL was twice that on VREFI
+
+With about 10 fF of junction and wire on RBL against about 28 fF per column on VREFI, the latches pulled RBL down by 0.37 V and VREFI by 0.17 V when SAEG rose. The comparison then saw a systematic offset of more than 40 mV, and a read of 1 resolved as 0 at every input difference of the old search range. Each column now carries a 3.6 um by 3.6 um MIM capacitor on RBL, and the VREFI capacitor was shrunk to 15 um by 15 um, so both latch inputs see the same capacitance made of the same device and the kickback cancels over the capacitor corners. The input pair was also halved to cut the kickback itself.
+
+## Offset sigma above the row with a minimum-length latch
+
+The first three sizings of the sense amplifier missed the offset row at typical (30 mismatch samples): 16.6 mV with a 2.4/0.5 um input pair and 1/0.13 um latch devices, 18.9 mV with a 1.2/0.5 um pair, and 12.7 mV with the latch NMOS at 2/0.4 um and the latch PMOS at 1/0.4 um. Runs with mismatch on one group of devices at a time gave 9.8 mV from the input pair and 9.8 mV from the latch NMOS. The kickback leaves the input pair near threshold, so its gain before the latch regenerates is low and the latch NMOS mismatch reaches the input almost undivided.
+
+## Bitcells at their metastable point in the offset bench
+
+The bitcells that load RBL in the offset bench had no initial state, and the operating point put both storage nodes at 0.57 V, which half turns on the read stack. The bench now sets half the cells to 0 and half to 1 with `.ic`.
+
+## ngspice control-language traps
+
+Three faults in the first decks came from the control language, not the circuit. `<` and `>` in `let` and `if` are taken as file redirections, so comparisons use `lt` and `gt`. `alterparam` followed by `reset` reloads the circuit and discards every vector, including those in the `const` plot, so a search keeps its bounds in control variables and the read bench takes its figures from the plots `tran1` to `tran4`, which survive the reload. `$column.rbl` is read as one variable name, so the read bench loops over the bitline names themselves.
+
+## Whole-array runs too slow for CI
+
+A 45 ns slice of the whole array took 118 s at reltol 1e-4 with a 100 ps step and the default sparse solver, which put the checkerboard near an hour. KLU cut the time for the same slice by a factor of 2.2, and the checkerboard and pattern decks, which judge only bit values, run at reltol 1e-3 with a step of up to 1 ns. Against a 105 ns run at reltol 1e-4 and a 50 ps step, RBL and VREFI moved by at most 2 mV.
