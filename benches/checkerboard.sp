@@ -8,7 +8,7 @@ set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)
 * Only bit values are judged here, so the tolerance is relaxed and the step may grow to 1 ns
 * between edges. Against a run at reltol 1e-4 with a 50 ps step, RBL moved by at most 2 mV.
-option reltol=1e-3 method=trap
+option reltol=1e-3 method=gear
 tran 50p 1345n 0 1n
 rusage time
 set wr_singlescale

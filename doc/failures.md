@@ -25,3 +25,7 @@ Three faults in the first decks came from the control language, not the circuit.
 ## Whole-array runs too slow for CI
 
 A 45 ns slice of the whole array took 118 s at reltol 1e-4 with a 100 ps step and the default sparse solver, which put the checkerboard near an hour. KLU cut the time for the same slice by a factor of 2.2, and the checkerboard and pattern decks, which judge only bit values, run at reltol 1e-3 with a step of up to 1 ns. Against a 105 ns run at reltol 1e-4 and a 50 ps step, RBL and VREFI moved by at most 2 mV.
+
+## Trapezoidal integration flipped an unselected cell
+
+The first checkerboard ran with trapezoidal integration at reltol 1e-3 and a step of up to 1 ns, and read 55 wrong bits while the pattern bench, with gear integration, read none. A rerun of the first 470 ns with both methods showed a cell of row 2 flipping at 426 ns, while WL2 stayed at 0 V and the selected row 0 was written, with time steps of about 190 ps across the bitline edge. With gear integration and the same step the cell held. A cell cannot be written through an off pass gate, so the flip was numerical, and both whole-array write benches now use gear integration.
