@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * one sense phase through a kit buffer
-vsae sae_source 0 pulse(0 {vdd} 2n 50p 50p 3n 20n)
+vsae sae_source 0 pulse(0 {vdd} 1n 50p 50p 3n 20n)
 xsae saeg sae_source vbench 0 sg13g2_buf_2
 
 * sense amplifier with a one-gate output load
@@ -59,54 +59,40 @@ xwire_rbl inp 0 cparasitic c=6f
 vref ref_source 0 {vdd-0.25}
 rref ref_source vref 50
 xreference_r vref vrefi 0 rppd w=1u l=18.5u
-xreference_c vrefi 0 cap_cmim w=15u l=15u
+xreference_c vrefi 0 cap_cmim w=17.5u l=17.5u
 xwire_vrefi vrefi 0 cparasitic c=15f
 vreference_in vrefi inn 0
 fother_latches vrefi 0 vreference_in 15
 
-* bitline precharged to the trial difference, floating from t=0, output latch at 0
-.param difference=0
-.ic v(inp)={vdd-0.25+difference} v(xdut.qi)=0 v(xdut.qbi)={vdd}
+* bitline start level, output latch at 0
+* The level comes through a switch that opens at 0.25 ns, so each trial only alters a source
+* and the deck is parsed once. An ideal switch adds no charge to the bitline, and its 1 kOhm
+* on-resistance spares the cold corners gmin stepping at every operating point.
+vstart start_level 0 {vdd-0.25}
+vstart_control start_control 0 pwl(0 1 0.2n 1 0.25n 0)
+sstart start_level inp start_control 0 start_switch
+.model start_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
+.ic v(xdut.qi)=0 v(xdut.qbi)={vdd}
 
 .control
 set num_threads=1
 save v(q)
-
-* Vectors do not survive the reload that alterparam asks for, so the search bounds
-* are kept as control variables.
-set low = -0.06
-set high = 0.06
-
-* check both ends of the search range
-alterparam difference=$low
-reset
-tran 5p 6n
 let vsup = @vdd[dc]
-meas tran q_low find v(q) at=5.5n
-if q_low gt 0.1*vsup
-  echo "offset below the search range"
-  quit 1
-end
-alterparam difference=$high
-reset
-tran 5p 6n
-let vsup = @vdd[dc]
-meas tran q_high find v(q) at=5.5n
-if q_high lt 0.9*vsup
-  echo "offset above the search range"
-  quit 1
-end
+
+* search bounds 30 mV either side, kept as control variables because every transient opens a new plot
+set low = -0.03
+set high = 0.03
 
 * bisect for the difference at which Q turns to 1
+* A 15 ps step moves the result by at most 0.24 mV from a 5 ps step, and Q is read 2.5 ns after SAEG.
 set step = 0
-while $step lt 10
+while $step lt 9
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  alterparam difference=$middle
-  reset
-  tran 5p 6n
-  let vsup = @vdd[dc]
-  meas tran q_middle find v(q) at=5.5n
+  let level = vsup - 0.25 + $middle
+  alter vstart dc = $&level
+  tran 15p 3.6n
+  meas tran q_middle find v(q) at=3.5n
   if q_middle gt 0.5*vsup
     set high = "$middle"
   else
@@ -114,8 +100,19 @@ while $step lt 10
   end
   let step = $step + 1
   set step = "$&step"
+  echo "trial $step of 9, difference $middle V, offset between $low and $high V"
 end
 rusage time
+
+* check that the search never left either end of its range
+if $low eq -0.03
+  echo "offset below the search range"
+  quit 1
+end
+if $high eq 0.03
+  echo "offset above the search range"
+  quit 1
+end
 
 * signed offset, positive when RBL must sit above VREFI to read 1
 let offset_mv = 1000*($low + $high)/2

@@ -35,6 +35,9 @@ def column():
         "xprecharge RBL PCH_N VDD weyrbl_precharge",
         "xsense RBL VREFI SAEG Q VDD VSS weyrbl_sense",
         "",
+        "* bitline capacitor, the same MIM that VREFI carries, so both latch inputs take the same kickback",
+        "xbalance RBL VSS cap_cmim w=3.6u l=3.6u",
+        "",
         "* wire loads",
         f"xwire_rbl RBL VSS cparasitic c={RBL_WIRE}f",
         f"xwire_bl BL VSS cparasitic c={BITLINE_WIRE}f",
@@ -65,9 +68,11 @@ def array():
     lines += [f"xcol{bit} {rows} BL{bit} BLB{bit} PCH_N SAEG VREFI Q{bit} VDD VSS weyrbl_column" for bit in range(BITS)]
     lines += [
         "",
-        "* reference filter, 5 kOhm and about sixteen RBL capacitances",
+        "* reference filter, 5 kOhm and sixteen RBL capacitances",
+        "* The capacitor balances the kickback of the sixteen latches against their bitlines,",
+        "* so its size follows the offset bench rather than a round ratio.",
         "xreference_r VREF VREFI VSS rppd w=1u l=18.5u",
-        "xreference_c VREFI VSS cap_cmim w=17u l=17u",
+        "xreference_c VREFI VSS cap_cmim w=17.5u l=17.5u",
         "",
         "* wire loads",
     ]

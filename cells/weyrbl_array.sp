@@ -42,9 +42,11 @@ xcol13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL
 xcol14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 BL14 BLB14 PCH_N SAEG VREFI Q14 VDD VSS weyrbl_column
 xcol15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWLB0 RWLB1 RWLB2 RWLB3 RWLB4 RWLB5 RWLB6 RWLB7 RWLB8 RWLB9 RWLB10 RWLB11 RWLB12 RWLB13 RWLB14 RWLB15 BL15 BLB15 PCH_N SAEG VREFI Q15 VDD VSS weyrbl_column
 
-* reference filter, 5 kOhm and about sixteen RBL capacitances
+* reference filter, 5 kOhm and sixteen RBL capacitances
+* The capacitor balances the kickback of the sixteen latches against their bitlines,
+* so its size follows the offset bench rather than a round ratio.
 xreference_r VREF VREFI VSS rppd w=1u l=18.5u
-xreference_c VREFI VSS cap_cmim w=17u l=17u
+xreference_c VREFI VSS cap_cmim w=17.5u l=17.5u
 
 * wire loads
 xwire_wl0 WL0 VSS cparasitic c=10f

@@ -24,6 +24,9 @@ xcell15 WL15 RWL15 RWLB15 BL BLB RBL VDD VSS weyrbl_bitcell
 xprecharge RBL PCH_N VDD weyrbl_precharge
 xsense RBL VREFI SAEG Q VDD VSS weyrbl_sense
 
+* bitline capacitor, the same MIM that VREFI carries, so both latch inputs take the same kickback
+xbalance RBL VSS cap_cmim w=3.6u l=3.6u
+
 * wire loads
 xwire_rbl RBL VSS cparasitic c=6f
 xwire_bl BL VSS cparasitic c=6f
