@@ -8,11 +8,17 @@ The first offset bench built one sixteenth of the VREF network as sixteen rppd r
 
 ## Kickback on RBL was twice that on VREFI
 
-With about 10 fF of junction and wire on RBL against about 28 fF per column on VREFI, the latches pulled RBL down by 0.37 V and VREFI by 0.17 V when SAEG rose. The comparison then saw a systematic offset of more than 40 mV, and a read of 1 resolved as 0 at every input difference of the old search range. Each column now carries a 3.6 um by 3.6 um MIM capacitor on RBL, and the VREFI capacitor was shrunk to 15 um by 15 um, so both latch inputs see the same capacitance made of the same device and the kickback cancels over the capacitor corners. The input pair was also halved to cut the kickback itself.
+With about 10 fF of junction and wire on RBL against about 28 fF per column on VREFI, the latches pulled RBL down by 0.37 V and VREFI by 0.17 V when SAEG rose. The comparison then saw a systematic offset of more than 40 mV, and a read of 1 resolved as 0 at every input difference of the old search range. Each column now carries a 3.6 um by 3.6 um MIM capacitor on RBL, and the VREFI capacitor was shrunk to 15 um by 15 um, so both latch inputs see the same capacitance made of the same device and the kickback cancels over the capacitor corners. The input pair was first halved to cut the kickback itself, but the offset sizing below made it larger again, and the balance of the two capacitors now carries the cancellation.
 
 ## Offset sigma above the row with a minimum-length latch
 
-The first three sizings of the sense amplifier missed the offset row at typical (30 mismatch samples): 16.6 mV with a 2.4/0.5 um input pair and 1/0.13 um latch devices, 18.9 mV with a 1.2/0.5 um pair, and 12.7 mV with the latch NMOS at 2/0.4 um and the latch PMOS at 1/0.4 um. Runs with mismatch on one group of devices at a time gave 9.8 mV from the input pair and 9.8 mV from the latch NMOS. The kickback leaves the input pair near threshold, so its gain before the latch regenerates is low and the latch NMOS mismatch reaches the input almost undivided.
+The first three sizings of the sense amplifier missed the offset row at typical (30 mismatch samples): 16.6 mV with a 2.4/0.5 um input pair and 1/0.13 um latch devices, 18.9 mV with a 1.2/0.5 um pair, and 12.7 mV with the latch NMOS at 2/0.4 um and the latch PMOS at 1/0.4 um. Runs with mismatch on one group of devices at a time gave 9.8 mV from the input pair and 9.8 mV from the latch NMOS. The kickback leaves the input pair near threshold, so its gain before the latch regenerates is low and the latch NMOS mismatch reaches the input almost undivided. The 2/0.13 um tail also ran the pair at about 0.7 mA, where its gm/ID is about 3 per volt.
+
+The fix runs the pair at about 40 uA each from a 0.5/0.6 um tail, with a 5/0.4 um pair (2 um2) and 2.5/0.4 um latch NMOS. At typical the offset sigma fell to 5.55 mV over 30 samples (`signoff sim ... offset --corner typical`), with 3.8 mV from the pair and 2.7 mV from the latch NMOS in runs with one group mismatched at a time.
+
+## Offset depended on the previous read
+
+With SETB and RESETB on the upper device of each NAND stack of the output latch, the load on the latch outputs depended on the bit held from the previous read. The nominal offset was +16 mV after a 0 and -53 mV after a 1 in the first sizing, and 15 mV apart after the resizing above. SETB and RESETB now drive the lower device of each stack, next to VSS, and the two offsets lie within 0.7 mV of each other at typical and 1.6 mV at every corner. The VREFI capacitor was then set to 17.5 um by 17.5 um, which brings the nominal offset within 1.6 mV of zero at every corner.
 
 ## Bitcells at their metastable point in the offset bench
 
@@ -29,3 +35,7 @@ A 45 ns slice of the whole array took 118 s at reltol 1e-4 with a 100 ps step an
 ## Trapezoidal integration flipped an unselected cell
 
 The first checkerboard ran with trapezoidal integration at reltol 1e-3 and a step of up to 1 ns, and read 55 wrong bits while the pattern bench, with gear integration, read none. A rerun of the first 470 ns with both methods showed a cell of row 2 flipping at 426 ns, while WL2 stayed at 0 V and the selected row 0 was written, with time steps of about 190 ps across the bitline edge. With gear integration and the same step the cell held. A cell cannot be written through an off pass gate, so the flip was numerical, and both whole-array write benches now use gear integration.
+
+## Offset bench too slow for thirty samples at five corners
+
+The first offset bench ramped the input difference over 160 decisions in one 3.2 us transient and took about 90 s of CPU a sample, and a bisection that reloaded the circuit for each trial still took 37 s. The bench now starts the bitline through a switch that opens before the decision, so a trial only alters a source, and runs nine trials of 3.6 ns over a range of 30 mV either side. It takes 7 to 11 s a sample, and its results lie within 0.24 mV of the reloading bench on 32 samples at five corners.
