@@ -46,8 +46,9 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | Event | Time after CLK rises | Run |
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
-| Q valid at typical | RWL plus READ_ACCESS_TT ns | read, typical, schematic |
-| SAE falls, before CLK falls | 9.2 ns | bench clock |
+| RWL rises at its driver | about 1.1 ns | read, typical, schematic |
+| Q valid | about 4.0 ns (read access from RWL 2.86 ns) | read, typical, schematic |
+| SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
 The setup and hold times of the input registers have not been characterised yet. The registers sit one inverter behind the CLK pin, and the benches launch the inputs from standard-cell flip-flops on the same edge.

@@ -2,7 +2,7 @@
 
 weyrbl is a 16-word by 16-bit register SRAM for IHP SG13G2 with sg13_lv devices. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C and is read at 50 MHz. Each row holds one word, so a read fires all sixteen columns and a write drives all sixteen bitline pairs.
 
-Every figure below names the signoff run that made it, and all of them come from the schematic with estimated wire loads. The column has not been drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from `signoff sim signoff/weyrbl.toml BENCH --corner CORNER` on the schematic with estimated wire loads, and the table names the bench. The column has not been drawn yet, so no figure comes from an extracted layout.
 
 ## Operation
 
@@ -31,16 +31,33 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 |---|---|---|
 | Clock period | 20 ns (50 MHz), 50% duty | all whole-array benches |
 | SAE after CLK rises | 3.0 ns | all whole-array benches |
-| Read access, RWL to Q | TABLE_ACCESS | `read` |
+| Read access, RWL at its driver to Q | 2.86 ns at typical, 2.84 ns at slow | `read`, worst of four reads |
 | Input setup and hold | not characterised yet | |
 
 ## Margins and power
 
-TABLE_FIGURES
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Sense window, least of the four reads | 273 mV at typical, 269 mV at slow | at least 150 mV | `read` |
+| Bitline shift between all-0 and all-1 unselected rows | 0.025 mV at typical, 0.18 mV at slow | at most 15 mV at fast | `read` |
+| Sense amplifier offset sigma, 30 samples | 5.1 to 6.4 mV over the five corners | at most 10 mV | `offset` |
+| Sense amplifier mean offset, 30 samples | -2.3 to +1.5 mV over the five corners | none | `offset` |
+| Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm` |
+| Read energy per word | 2.95 pJ at typical | at most 4 pJ | `energy` |
+
+The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0, 20 ps before SAEG rises. The bitline shift is the largest RBL difference, at that instant, between a read with the other fifteen rows all at 0 and one with them all at 1. It stays in the microvolt range because an unselected cell's read stack has almost no voltage across its access device in either state. A row of sixteen read-0 cells pulls VREFI down by up to 20 mV through the gate capacitance of the latch inputs before the decision, and the window above includes it.
 
 ## Hold leakage against temperature
 
-TABLE_LEAKAGE
+The hold current of the whole array, CLK low and half the cells at 0, divided by 256, from `signoff sim signoff/weyrbl.toml leakage`.
+
+| Corner | Supply | -40 C | 25 C | 105 C |
+|---|---|---|---|---|
+| typical | 1.20 V | 0.022 nA | 0.10 nA | 2.4 nA |
+| fast | 1.32 V | | 0.86 nA | 14.0 nA |
+| sf | 1.08 V | 0.016 nA | | |
+
+The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C, and its stretch row is 20 nA per bit at 105 C.
 
 ## BIST procedure
 
