@@ -31,15 +31,15 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 |---|---|---|
 | Clock period | 20 ns (50 MHz), 50% duty | all whole-array benches |
 | SAE after CLK rises | 3.0 ns | all whole-array benches |
-| Read access, RWL at its driver to Q | 2.86 ns at typical, 2.84 ns at slow | `read`, worst of four reads |
+| Read access, RWL at its driver to Q | 2.86 ns at typical, 2.84 ns at slow, 2.86 ns at fast | `read`, worst of four reads |
 | Input setup and hold | not characterised yet | |
 
 ## Margins and power
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Sense window, least of the four reads | 273 mV at typical, 269 mV at slow | at least 150 mV | `read` |
-| Bitline shift between all-0 and all-1 unselected rows | 0.025 mV at typical, 0.18 mV at slow | at most 15 mV at fast | `read` |
+| Sense window, least of the four reads | 273 mV at typical, 269 mV at slow, 277 mV at fast | at least 150 mV | `read` |
+| Bitline shift between all-0 and all-1 unselected rows | 0.025 mV at typical, 0.18 mV at slow, 0.005 mV at fast | at most 15 mV at fast | `read` |
 | Sense amplifier offset sigma, 30 samples | 5.1 to 6.4 mV over the five corners | at most 10 mV | `offset` |
 | Sense amplifier mean offset, 30 samples | -2.3 to +1.5 mV over the five corners | none | `offset` |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm` |
