@@ -55,17 +55,17 @@ The setup and hold times of the input registers have not been characterised yet.
 
 ## Using the project
 
-The project needs these tools on the PATH: `signoff` (the sign-off command; only its last line SIGNOFF PASS means signed off), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make, git and patch. `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian packages.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, a run ends SIGNOFF OPEN at best. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make, git and patch. `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian packages.
 
-To run the main job, the checkerboard through the whole array at typical, which prints its bit errors:
+Both commands below set up a fresh machine first. To run the main job, the checkerboard through the whole array at typical, which prints its bit errors:
 
-    make main
+    .ci/run main
 
-To run the tests that CI runs (the pytest tests, then `signoff run` on every configuration in `signoff/`), with the set-up of a fresh machine:
+To run the tests that CI runs (the pytest tests, then `signoff run` on every configuration in `signoff/`):
 
     .ci/run
 
-`make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`.
+Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`.
 
 CI_TIME
 
