@@ -23,7 +23,29 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-RESULTS_TABLE
+The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the CI run of `.ci/run` on a fresh clone. Every figure comes from the schematic with estimated wire loads, at the corner that the Where column names, and the three rows marked extracted are held to the schematic until the column is drawn. The rows that are not measured belong to the BIST controller and the margin model, which are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| A written pattern and its inverse read back at every corner, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Read access, RWL to latched data (extracted) | at most 6 | 2.8877 | ns | fs | 2.8403 | 2.8877 | met on the schematic |
+| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 268.78 | mV | slow | 268.78 | 277.08 | met on the schematic |
+| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.005 | mV | fast | 0.005 | 0.005 | met on the schematic |
+| BIST routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured |
+| BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| BIST clock period that the slack rows are timed at | at most 20 |  | ns |  |  |  | not measured |
+| On-chip variation derate that the slack rows are timed with | at least 5 |  | % |  |  |  | not measured |
+| March BIST against the cycle-level array stub, failed tests | at most 0 |  |  |  |  |  | not measured |
+| BIST reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Read-margin model against the extracted column at the sense instant | at most 20 |  | mV |  |  |  | not measured |
+| Read energy per 16-bit word at typical (schematic) | at most 4 | 2.9548 | pJ | typical | 2.9548 | 2.9548 | met on the schematic |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.86348 | nA | fast temp=25 | 0.86348 | 0.86348 | met on the schematic |
+| Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
+| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4044 | mV | fast, sigma of 30 samples | 5.0875 | 6.4044 | met on the schematic |
+| Read access, RWL to latched data (extracted), stretch | at most 4 | 2.8877 | ns | fs | 2.8403 | 2.8877 | met on the schematic (stretch) |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.036 | nA | fast | 14.036 | 14.036 | met on the schematic (stretch) |
 
 ## Ports
 
@@ -67,7 +89,7 @@ To run the tests that CI runs (the pytest tests, then `signoff run` on every con
 
 Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`.
 
-CI_TIME
+On 8 cores the CI run of `.ci/run` took 1156 s (19.3 minutes) of wall time. Its longest simulation, the checkerboard at typical, took 18.9 CPU minutes, within the plan's budget of 20.
 
 ## Layout of the repository
 
