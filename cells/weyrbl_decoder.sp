@@ -48,6 +48,12 @@ xpre_high2 PRE_HIGHN2 PRE_HIGH2 VDD VSS weyrbl_decoder_inv wn=0.6u wp=1.2u
 xpre_high3_n AQ2 AQ3 PRE_HIGHN3 VDD VSS weyrbl_decoder_nand2 wn=0.6u wp=0.5u
 xpre_high3 PRE_HIGHN3 PRE_HIGH3 VDD VSS weyrbl_decoder_inv wn=0.6u wp=1.2u
 
+* row drivers, alike in every row
+* The 0.9 um NAND3 stack pulls down about as fast as a 0.3 um inverter.
+* WL and RWL inverters of 0.6/1.2 um drive sixteen cell gates and 10 fF of wire.
+* The 8 um RWLB sink is sized for at most 50 mV of bounce under sixteen read currents, and its
+* 1 um PMOS only restores RWLB between reads. The 0.6/1.8 um stage before it drives its gate.
+
 * row 0
 xwrite0_n PRE_LOW0 PRE_HIGH0 WREN WRITEN0 VDD VSS weyrbl_decoder_nand3 wn=0.9u wp=0.5u
 xwrite0 WRITEN0 WL0 VDD VSS weyrbl_decoder_inv wn=0.6u wp=1.2u
