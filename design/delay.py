@@ -2,34 +2,24 @@
 """Gate delay tables."""
 
 import csv
-import io
 import os
 import re
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+from ngspice_runs import CORNERS, SimulationError, report, run_all, run_ngspice, save_png
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "design" / "delay"
 RUNS = OUT / "runs"
 PLOT = ROOT / "doc" / "img" / "delay.png"
 
-CORNERS = {
-    "typical": ("tt", 1.20, 25),
-    "slow": ("ss", 1.08, 105),
-    "fast": ("ff", 1.32, 105),
-    "sf": ("sf", 1.08, -40),
-    "fs": ("fs", 1.32, -40),
-}
 SCALES = (1, 2, 4, 8)
 LOADS_FF = (2, 5, 10, 20, 50)
 EDGE_PS = 50
 STOP_NS = 12
 STEP_PS = 5
-WORKERS = 2
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 SUBCIRCUITS = """
 * gates of unit size, widths scaled by k
@@ -63,10 +53,6 @@ xpc y c vdd vdd sg13_lv_pmos w={k*0.30u} l=0.13u as={k*0.30u*0.34u} ad={k*0.30u*
 # The switching input is the one next to VSS, the slowest of the stack, because the
 # upper devices are already on and their internal nodes must be discharged too.
 PINS = {"inv": "in y{n}", "nand2": "in vdd y{n}", "nand3": "in vdd vdd y{n}"}
-
-
-class SimulationError(Exception):
-    pass
 
 
 def cases():
@@ -103,45 +89,6 @@ def deck(cell, process, vdd, temp):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def spiceinit():
-    """ngspice start-up file with the kit's paths written out."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    needed = [kit / "models" / "cornerMOSlv.lib"] + [kit / "osdi" / name for name in OSDI_MODELS]
-    missing = [str(path) for path in needed if not path.is_file()]
-    if missing:
-        raise SimulationError(f"the kit lacks {', '.join(missing)} (check PDK_ROOT)")
-    lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]
-    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI_MODELS]
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, text):
-    """Run one deck in batch mode in its own folder; raise on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}, see run.log")
-    for marker in ("Error", "error:", "Timestep too small", "failed"):
-        if marker in text:
-            raise SimulationError(f"{folder}: run.log holds '{marker}'")
-    return text
-
-
-def report(message):
-    """Print one whole line, so that the two workers' lines do not interleave."""
-    sys.stdout.write(f"{message}\n")
-    sys.stdout.flush()
 
 
 def simulate(corner, cell):
@@ -203,12 +150,7 @@ def plot(rows):
                     f"{EDGE_PS} ps input ramp, from design/delay.py", fontsize=8)
     figure.tight_layout(rect=(0, 0, 1, 0.96))
 
-    # Save with a palette of 128 colours to keep the committed image small.
-    from PIL import Image
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=128).save(PLOT, optimize=True)
+    save_png(figure, PLOT)
 
 
 def main():
@@ -220,17 +162,11 @@ def main():
 
     # simulate every cell and corner, two runs at a time
     jobs = [(corner, cell) for corner in CORNERS for cell in PINS]
-    results = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(simulate, corner, cell): (corner, cell) for corner, cell in jobs}
-        try:
-            for future in as_completed(futures):
-                results[futures[future]] = future.result()
-                report(f"delay: {len(results)} of {len(jobs)} runs done")
-        except SimulationError as error:
-            pool.shutdown(cancel_futures=True)
-            print(f"delay: {error}", file=sys.stderr)
-            return 1
+    try:
+        results = run_all("delay", jobs, simulate)
+    except SimulationError as error:
+        print(f"delay: {error}", file=sys.stderr)
+        return 1
     rows = [row for job in jobs for row in results[job]]
 
     # write the table

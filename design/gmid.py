@@ -2,14 +2,13 @@
 """sg13_lv gm/ID tables."""
 
 import csv
-import io
 import math
 import os
 import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+from ngspice_runs import CORNERS, SimulationError, report, run_all, run_ngspice, save_png
 
 import numpy as np
 
@@ -18,13 +17,6 @@ OUT = ROOT / "build" / "design" / "gmid"
 RUNS = OUT / "runs"
 PLOT = ROOT / "doc" / "img" / "gmid.png"
 
-CORNERS = {
-    "typical": ("tt", 1.20, 25),
-    "slow": ("ss", 1.08, 105),
-    "fast": ("ff", 1.32, 105),
-    "sf": ("sf", 1.08, -40),
-    "fs": ("fs", 1.32, -40),
-}
 DEVICES = ("nmos", "pmos")
 WIDTH_UM = 1.0
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0)
@@ -32,13 +24,7 @@ VGS_MAX = 1.32
 VGS_STEP = 0.01
 QUANTITIES = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol")
 DIFFUSION_UM = 0.34
-WORKERS = 2
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
-
-
-class SimulationError(Exception):
-    pass
 
 
 def deck(device, process, vdd, temp):
@@ -79,44 +65,6 @@ def deck(device, process, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
-    """ngspice start-up file with the kit's paths written out."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    needed = [kit / "models" / "cornerMOSlv.lib"] + [kit / "osdi" / name for name in OSDI_MODELS]
-    missing = [str(path) for path in needed if not path.is_file()]
-    if missing:
-        raise SimulationError(f"the kit lacks {', '.join(missing)} (check PDK_ROOT)")
-    lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]
-    lines += [f"osdi '{kit / 'osdi' / name}'" for name in OSDI_MODELS]
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, text, outputs=()):
-    """Run one deck in batch mode in its own folder; raise on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(text)
-
-    # Clear the last run's results, so that a failed run cannot leave them behind.
-    for name in ("run.log",) + tuple(outputs):
-        (folder / name).unlink(missing_ok=True)
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(folder / "run.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, env=environment)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on the PATH") from None
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited with {result.returncode}, see run.log")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix", "failed"):
-        if marker in text:
-            raise SimulationError(f"{folder}: run.log holds '{marker}'")
-    return text
-
-
 def read_wrdata(path, expected):
     """Columns of a wrdata file by name; every expected name must be there and finite."""
     if not path.is_file():
@@ -133,12 +81,6 @@ def read_wrdata(path, expected):
         if not np.all(np.isfinite(columns[name.lower()])):
             raise SimulationError(f"{path}: {name} is not finite")
     return columns
-
-
-def report(message):
-    """Print one whole line, so that the two workers' lines do not interleave."""
-    sys.stdout.write(f"{message}\n")
-    sys.stdout.flush()
 
 
 def sweep(corner, device):
@@ -246,12 +188,7 @@ def plot(tables):
                     "from design/gmid.py", fontsize=8)
     figure.tight_layout(rect=(0, 0, 1, 0.96))
 
-    # Save with a palette of 128 colours to keep the committed image small.
-    from PIL import Image
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    Image.open(buffer).convert("RGB").quantize(colors=128).save(PLOT, optimize=True)
+    save_png(figure, PLOT)
 
 
 def main():
@@ -263,17 +200,12 @@ def main():
 
     # sweep every device and corner, two runs at a time
     jobs = [(corner, device) for corner in CORNERS for device in DEVICES]
-    tables = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(sweep, corner, device): (device, corner) for corner, device in jobs}
-        try:
-            for future in as_completed(futures):
-                tables[futures[future]] = future.result()
-                report(f"gmid: {len(tables)} of {len(jobs)} sweeps done")
-        except SimulationError as error:
-            pool.shutdown(cancel_futures=True)
-            print(f"gmid: {error}", file=sys.stderr)
-            return 1
+    try:
+        sweeps = run_all("gmid", jobs, sweep, noun="sweeps")
+    except SimulationError as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
+    tables = {(device, corner): rows for (corner, device), rows in sweeps.items()}
 
     # write one table per device and corner
     for (device, corner), rows in sorted(tables.items()):
