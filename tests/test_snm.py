@@ -70,21 +70,16 @@ def test_ideal_inverters_give_half_supply(tmp_path):
     assert printed_snm(result) == pytest.approx(539.0, abs=3.0)
 
 
-def test_unequal_lobes_low_first(tmp_path):
-    write_butterfly(tmp_path, 1.0, (0.3, 0.7), (0.2, 0.6))
+@pytest.mark.parametrize("first, second, low_lobe, high_lobe", [
+    ((0.3, 0.7), (0.2, 0.6), 23 / 70, 16 / 70),
+    ((0.2, 0.6), (0.3, 0.7), 16 / 70, 23 / 70),
+], ids=["low_first", "high_first"])
+def test_unequal_lobes(tmp_path, first, second, low_lobe, high_lobe):
+    write_butterfly(tmp_path, 1.0, first, second)
     q_low, q_high = snm.hold_snm(tmp_path)
     print(f"lobe with Q low {q_low:.4f} V, with Q high {q_high:.4f} V")
-    assert q_low == pytest.approx(23 / 70, abs=2e-3)
-    assert q_high == pytest.approx(16 / 70, abs=2e-3)
-    assert printed_snm(run_script(tmp_path)) == pytest.approx(1e3 * 16 / 70, abs=2.0)
-
-
-def test_unequal_lobes_high_first(tmp_path):
-    write_butterfly(tmp_path, 1.0, (0.2, 0.6), (0.3, 0.7))
-    q_low, q_high = snm.hold_snm(tmp_path)
-    print(f"lobe with Q low {q_low:.4f} V, with Q high {q_high:.4f} V")
-    assert q_low == pytest.approx(16 / 70, abs=2e-3)
-    assert q_high == pytest.approx(23 / 70, abs=2e-3)
+    assert q_low == pytest.approx(low_lobe, abs=2e-3)
+    assert q_high == pytest.approx(high_lobe, abs=2e-3)
     assert printed_snm(run_script(tmp_path)) == pytest.approx(1e3 * 16 / 70, abs=2.0)
 
 
