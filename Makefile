@@ -5,24 +5,53 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: main test unit signoff bench tables generated check-generated clean
+.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep clean
 
 # checkerboard through the whole array at typical
 main:
 	signoff sim signoff/weyrbl.toml checkerboard --corner typical
 
 # what CI runs
-test: check-generated unit signoff
+test: check-generated unit layout-rules signoff
 
 unit:
 	python3 -m pytest -v tests
 
-signoff:
+# drawn read column, GDS under build/layout
+layout:
+	python3 layout/weyrbl_column.py
+
+# picture of the column for the documents
+layout-png:
+	python3 layout/weyrbl_column.py --png doc/img/weyrbl_column.png
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+layout-rules: layout
+	python3 layout/rules.py build/layout/weyrbl_column.gds weyrbl_column | tee build/layout/rules.log
+	grep -qx 'rule_violations = 0' build/layout/rules.log
+
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner
 bench:
 	signoff sim signoff/weyrbl.toml $(BENCH) --corner $(CORNER)
+
+# block benches at the crossings of the ranges, outside CI
+CROSSING_BENCHES ?= pattern read snm offset leakage
+CROSSING_CORES ?= 4
+CROSSING_RUN = signoff sim -j $(CROSSING_CORES)
+crossings:
+	mkdir -p build/crossings
+	$(CROSSING_RUN) signoff/weyrbl.toml $(CROSSING_BENCHES) --corner slow --at temp=-40 --out build/crossings/slow_cold > build/crossings/slow_cold.log 2>&1 || echo 'see build/crossings/slow_cold.log: a row missed or a run failed'
+	$(CROSSING_RUN) signoff/weyrbl.toml $(CROSSING_BENCHES) --corner fast,fs,sf --at vdd=1.08 --at temp=105 --out build/crossings/low_hot > build/crossings/low_hot.log 2>&1 || echo 'see build/crossings/low_hot.log: a row missed or a run failed'
+	$(CROSSING_RUN) signoff/weyrbl.toml $(CROSSING_BENCHES) --corner sf --at vdd=1.32 --at temp=105 --out build/crossings/sf_high_hot > build/crossings/sf_high_hot.log 2>&1 || echo 'see build/crossings/sf_high_hot.log: a row missed or a run failed'
+	$(CROSSING_RUN) crossings/weyrbl_crossings.toml $(CROSSING_BENCHES) --corner ss_passives_fast,ff_passives_slow --out build/crossings/passives > build/crossings/passives.log 2>&1 || echo 'see build/crossings/passives.log: a row missed or a run failed'
+
+# sense window against the Thevenin resistance of a VREF divider, outside CI
+VREF_OHMS ?= 10k,20k,40k,80k
+vref-sweep:
+	signoff sim signoff/weyrbl.toml vref --corner typical,slow,fast,sf,fs --at reference_ohms=$(VREF_OHMS) --out build/vref_sweep
 
 # gm/ID and delay tables
 tables:

@@ -4,6 +4,10 @@
 .include ../cells/weyrbl_bitcell.sp
 .include ../cells/weyrbl_precharge.sp
 .include ../cells/weyrbl_sense.sp
+.include ../cells/weyrbl_inv.sp
+.include ../cells/weyrbl_nand2.sp
+.include ../cells/weyrbl_nand3.sp
+.include ../cells/weyrbl_flop.sp
 .include ../cells/weyrbl_write_driver.sp
 .include ../cells/weyrbl_decoder.sp
 .include ../cells/weyrbl_control.sp
@@ -45,10 +49,6 @@ xflop_d12 d12 clk next_d12 reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_d13 d13 clk next_d13 reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_d14 d14 clk next_d14 reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_d15 d15 clk next_d15 reset_b vbench 0 sg13g2_dfrbpq_1
-
-* reference from a stiff 50 Ohm source
-vref vref_source 0 {vdd-0.25}
-rref vref_source vref 50
 
 * macro
 xarr clk sae re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd 0 weyrbl_array

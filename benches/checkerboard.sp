@@ -3,6 +3,10 @@
 .include array_harness.inc
 .include stimulus/checkerboard.inc
 
+* reference from a stiff 50 Ohm source
+vref vref_source 0 {vdd-0.25}
+rref vref_source vref 50
+
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)

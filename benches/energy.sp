@@ -4,6 +4,10 @@
 .include array_harness.inc
 .include stimulus/energy.ic
 
+* reference from a stiff 50 Ohm source
+vref vref_source 0 {vdd-0.25}
+rref vref_source vref 50
+
 * read row 3, row 12, then row 3 again from the second clock edge on
 vnext_re next_re 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
 vnext_we next_we 0 0
@@ -30,9 +34,26 @@ vnext_d15 next_d15 0 0
 
 .control
 set num_threads=1
-save i(vdd) v(vdd) v(q0) v(q15)
+let vsup = @vdd[dc]
+save i(vdd) v(vdd) v(q0) v(q15) v(xarr.xcol0.xcell3_q) v(xarr.xcol8.xcell3_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xcell12_q) v(xarr.xcol8.xcell12_q) v(xarr.xcol15.xcell12_q) v(xarr.xcol0.xcell0_q) v(xarr.xcol1.xcell0_q)
 tran 20p 85n 0 50p
 rusage time
+
+* stop unless the stored rows took, since an .ic on a missing node is only a warning
+foreach node xarr.xcol0.xcell3_q xarr.xcol8.xcell3_q xarr.xcol15.xcell3_q xarr.xcol0.xcell0_q
+  meas tran level find v($node) at=1n
+  if level gt 0.2*vsup
+    echo "energy bench: $node is not at its stored level"
+    quit 1
+  end
+end
+foreach node xarr.xcol0.xcell12_q xarr.xcol8.xcell12_q xarr.xcol15.xcell12_q xarr.xcol1.xcell0_q
+  meas tran level find v($node) at=1n
+  if level lt 0.8*vsup
+    echo "energy bench: $node is not at its stored level"
+    quit 1
+  end
+end
 
 * check that both reads toggled Q
 * A measure that finds no edge voids the run, so a read that fails gives no figure.

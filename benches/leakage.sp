@@ -3,6 +3,10 @@
 .include array_harness.inc
 .include stimulus/leakage.ic
 
+* reference from a stiff 50 Ohm source
+vref vref_source 0 {vdd-0.25}
+rref vref_source vref 50
+
 * inputs idle, clock held low
 vnext_re next_re 0 0
 vnext_we next_we 0 0
@@ -29,9 +33,26 @@ vnext_d15 next_d15 0 0
 
 .control
 set num_threads=1
-save i(vdd)
+let vsup = @vdd[dc]
+save i(vdd) v(xarr.xcol0.xcell0_q) v(xarr.xcol15.xcell15_q) v(xarr.xcol8.xcell6_q) v(xarr.xcol1.xcell0_q) v(xarr.xcol15.xcell0_q) v(xarr.xcol8.xcell7_q)
 tran 2n 1u 0 50n
 rusage time
+
+* stop unless the checkerboard took, since an .ic on a missing node is only a warning
+foreach node xarr.xcol0.xcell0_q xarr.xcol15.xcell15_q xarr.xcol8.xcell6_q
+  meas tran level find v($node) at=10n
+  if level gt 0.2*vsup
+    echo "leakage bench: $node is not at its stored level"
+    quit 1
+  end
+end
+foreach node xarr.xcol1.xcell0_q xarr.xcol15.xcell0_q xarr.xcol8.xcell7_q
+  meas tran level find v($node) at=10n
+  if level lt 0.8*vsup
+    echo "leakage bench: $node is not at its stored level"
+    quit 1
+  end
+end
 
 * settled current over the last two windows
 meas tran current_early avg i(vdd) from=0.6u to=0.8u

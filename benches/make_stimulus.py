@@ -11,8 +11,13 @@ WORDS = 16
 BITS = 16
 MASK = (1 << BITS) - 1
 HERE = Path(__file__).resolve().parent / "stimulus"
-READ_ROW = 5
 LATCH_Q, LATCH_QB = "qi", "qbi"
+
+# The array benches simulate the column's flat extraction, in which the net q of xcell5 is
+# xcell5_q. signoff renames such nets in a deck only for a cell instanced in the deck itself,
+# which the lone column bench does and the array benches, through weyrbl_array, do not.
+ARRAY_CELL = "xarr.xcol{bit}.xcell{row}_{node}"
+ARRAY_LATCH = "xarr.xcol{bit}.xsense_{node}"
 
 
 def checkerboard_word(address):
@@ -104,11 +109,22 @@ def initial(name, word_of_row, latch):
     for row in range(WORDS):
         for bit in range(BITS):
             level = word_of_row(row, bit)
-            cell = f"xarr.xcol{bit}.xcell{row}"
-            lines.append(f".ic v({cell}.q)={{({level})*vdd}} v({cell}.qb)={{(1-({level}))*vdd}}")
+            q, qb = (ARRAY_CELL.format(bit=bit, row=row, node=node) for node in ("q", "qb"))
+            lines.append(f".ic v({q})={{({level})*vdd}} v({qb})={{(1-({level}))*vdd}}")
     for bit in range(BITS):
-        sense = f"xarr.xcol{bit}.xsense"
-        lines.append(f".ic v({sense}.{LATCH_Q})={{({latch})*vdd}} v({sense}.{LATCH_QB})={{(1-({latch}))*vdd}}")
+        q, qb = (ARRAY_LATCH.format(bit=bit, node=node) for node in (LATCH_Q, LATCH_QB))
+        lines.append(f".ic v({q})={{({latch})*vdd}} v({qb})={{(1-({latch}))*vdd}}")
+    (HERE / f"{name}.ic").write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}.ic")
+
+
+def initial_column(name, row, latch):
+    """Type out .ic lines for the storage nodes and the output latch of the lone column bench."""
+    lines = [f"* {name} stored data (written by make_stimulus.py)", ""]
+    for each in range(WORDS):
+        level = "stored" if each == row else "unselected"
+        lines.append(f".ic v(xdut.xcell{each}.q)={{({level})*vdd}} v(xdut.xcell{each}.qb)={{(1-({level}))*vdd}}")
+    lines.append(f".ic v(xdut.xsense.{LATCH_Q})={{({latch})*vdd}} v(xdut.xsense.{LATCH_QB})={{(1-({latch}))*vdd}}")
     (HERE / f"{name}.ic").write_text("\n".join(lines) + "\n")
     print(f"wrote {name}.ic")
 
@@ -118,11 +134,14 @@ if __name__ == "__main__":
     write("checkerboard", checkerboard())
     write("pattern", pattern())
 
-    # read: the selected row against uniform unselected rows, both set by alterparam
-    initial("read", lambda row, bit: "stored" if row == READ_ROW else "unselected", "1-stored")
+    # read: row 5 and row 15 with opposite data against uniform unselected rows, set by alterparam
+    initial("read", lambda row, bit: {5: "stored", 15: "1-stored"}.get(row, "unselected"), "1-stored")
 
     # energy: an all-0 and an all-1 row, the rest a checkerboard
     initial("energy", lambda row, bit: {3: "0", 12: "1"}.get(row, str((row + bit) % 2)), "1")
+
+    # lone column: row 5 against uniform unselected rows
+    initial_column("column", 5, "1-stored")
 
     # leakage: a checkerboard, half the cells at 0
     initial("leakage", lambda row, bit: str((row + bit) % 2), "0")

@@ -3,13 +3,18 @@
 .include array_harness.inc
 .include stimulus/pattern.inc
 
+* reference from a stiff 50 Ohm source
+vref vref_source 0 {vdd-0.25}
+rref vref_source vref 50
+
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)
-* Only bit values are judged here, so the tolerance is relaxed and the step may grow to 1 ns
-* between edges. Against a run at reltol 1e-4 with a 50 ps step, RBL moved by at most 2 mV.
+* Only bit values are judged here, so the tolerance is relaxed. The step is held to 200 ps, since
+* with 1 ns the bench's clock buffer stopped on 'timestep too small' at the first edge at fast,
+* 1.08 V and 105 C.
 option reltol=1e-3 method=gear
-tran 50p 425n 0 1n
+tran 50p 425n 0 200p
 rusage time
 set wr_singlescale
 set wr_vecnames

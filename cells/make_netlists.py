@@ -7,12 +7,13 @@ WORDS = 16
 BITS = 16
 HERE = Path(__file__).resolve().parent
 
-# estimated wire loads, fF, until the column is drawn
-RBL_WIRE = 6
-BITLINE_WIRE = 6
-ROW_WIRE = 10
-CONTROL_WIRE = 12
-VREFI_WIRE = 15
+# estimated wire loads outside the drawn column, fF
+# Row lines, SAEG, PCH_N and VREFI cross the drawn columns, whose extraction carries that part,
+# so only the stubs from the decoder, the control and the reference remain.
+ROW_STUB = 2
+COLUMN_CONTROL_STUB = 3
+DRIVER_CONTROL_WIRE = 12
+VREFI_STUB = 5
 
 
 def names(prefix, count):
@@ -37,11 +38,6 @@ def column():
         "",
         "* bitline capacitor, the same MIM that VREFI carries, so both latch inputs take the same kickback",
         "xbalance RBL VSS cap_cmim w=3.6u l=3.6u",
-        "",
-        "* wire loads",
-        f"xwire_rbl RBL VSS cparasitic c={RBL_WIRE}f",
-        f"xwire_bl BL VSS cparasitic c={BITLINE_WIRE}f",
-        f"xwire_blb BLB VSS cparasitic c={BITLINE_WIRE}f",
         "",
         ".ends weyrbl_column",
     ]
@@ -78,10 +74,12 @@ def array():
     ]
     for row in range(WORDS):
         for line in ("WL", "RWL", "RWLB"):
-            lines.append(f"xwire_{line.lower()}{row} {line}{row} VSS cparasitic c={ROW_WIRE}f")
-    for net in ("PCH_N", "SAEG", "WEN", "CLK"):
-        lines.append(f"xwire_{net.lower()} {net} VSS cparasitic c={CONTROL_WIRE}f")
-    lines += [f"xwire_vrefi VREFI VSS cparasitic c={VREFI_WIRE}f", "", ".ends weyrbl_array"]
+            lines.append(f"xwire_{line.lower()}{row} {line}{row} VSS cparasitic c={ROW_STUB}f")
+    for net in ("PCH_N", "SAEG"):
+        lines.append(f"xwire_{net.lower()} {net} VSS cparasitic c={COLUMN_CONTROL_STUB}f")
+    for net in ("WEN", "CLK"):
+        lines.append(f"xwire_{net.lower()} {net} VSS cparasitic c={DRIVER_CONTROL_WIRE}f")
+    lines += [f"xwire_vrefi VREFI VSS cparasitic c={VREFI_STUB}f", "", ".ends weyrbl_array"]
     return "\n".join(lines) + "\n"
 
 

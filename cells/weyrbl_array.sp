@@ -49,58 +49,58 @@ xreference_r VREF VREFI VSS rppd w=1u l=18.5u
 xreference_c VREFI VSS cap_cmim w=17.5u l=17.5u
 
 * wire loads
-xwire_wl0 WL0 VSS cparasitic c=10f
-xwire_rwl0 RWL0 VSS cparasitic c=10f
-xwire_rwlb0 RWLB0 VSS cparasitic c=10f
-xwire_wl1 WL1 VSS cparasitic c=10f
-xwire_rwl1 RWL1 VSS cparasitic c=10f
-xwire_rwlb1 RWLB1 VSS cparasitic c=10f
-xwire_wl2 WL2 VSS cparasitic c=10f
-xwire_rwl2 RWL2 VSS cparasitic c=10f
-xwire_rwlb2 RWLB2 VSS cparasitic c=10f
-xwire_wl3 WL3 VSS cparasitic c=10f
-xwire_rwl3 RWL3 VSS cparasitic c=10f
-xwire_rwlb3 RWLB3 VSS cparasitic c=10f
-xwire_wl4 WL4 VSS cparasitic c=10f
-xwire_rwl4 RWL4 VSS cparasitic c=10f
-xwire_rwlb4 RWLB4 VSS cparasitic c=10f
-xwire_wl5 WL5 VSS cparasitic c=10f
-xwire_rwl5 RWL5 VSS cparasitic c=10f
-xwire_rwlb5 RWLB5 VSS cparasitic c=10f
-xwire_wl6 WL6 VSS cparasitic c=10f
-xwire_rwl6 RWL6 VSS cparasitic c=10f
-xwire_rwlb6 RWLB6 VSS cparasitic c=10f
-xwire_wl7 WL7 VSS cparasitic c=10f
-xwire_rwl7 RWL7 VSS cparasitic c=10f
-xwire_rwlb7 RWLB7 VSS cparasitic c=10f
-xwire_wl8 WL8 VSS cparasitic c=10f
-xwire_rwl8 RWL8 VSS cparasitic c=10f
-xwire_rwlb8 RWLB8 VSS cparasitic c=10f
-xwire_wl9 WL9 VSS cparasitic c=10f
-xwire_rwl9 RWL9 VSS cparasitic c=10f
-xwire_rwlb9 RWLB9 VSS cparasitic c=10f
-xwire_wl10 WL10 VSS cparasitic c=10f
-xwire_rwl10 RWL10 VSS cparasitic c=10f
-xwire_rwlb10 RWLB10 VSS cparasitic c=10f
-xwire_wl11 WL11 VSS cparasitic c=10f
-xwire_rwl11 RWL11 VSS cparasitic c=10f
-xwire_rwlb11 RWLB11 VSS cparasitic c=10f
-xwire_wl12 WL12 VSS cparasitic c=10f
-xwire_rwl12 RWL12 VSS cparasitic c=10f
-xwire_rwlb12 RWLB12 VSS cparasitic c=10f
-xwire_wl13 WL13 VSS cparasitic c=10f
-xwire_rwl13 RWL13 VSS cparasitic c=10f
-xwire_rwlb13 RWLB13 VSS cparasitic c=10f
-xwire_wl14 WL14 VSS cparasitic c=10f
-xwire_rwl14 RWL14 VSS cparasitic c=10f
-xwire_rwlb14 RWLB14 VSS cparasitic c=10f
-xwire_wl15 WL15 VSS cparasitic c=10f
-xwire_rwl15 RWL15 VSS cparasitic c=10f
-xwire_rwlb15 RWLB15 VSS cparasitic c=10f
-xwire_pch_n PCH_N VSS cparasitic c=12f
-xwire_saeg SAEG VSS cparasitic c=12f
+xwire_wl0 WL0 VSS cparasitic c=2f
+xwire_rwl0 RWL0 VSS cparasitic c=2f
+xwire_rwlb0 RWLB0 VSS cparasitic c=2f
+xwire_wl1 WL1 VSS cparasitic c=2f
+xwire_rwl1 RWL1 VSS cparasitic c=2f
+xwire_rwlb1 RWLB1 VSS cparasitic c=2f
+xwire_wl2 WL2 VSS cparasitic c=2f
+xwire_rwl2 RWL2 VSS cparasitic c=2f
+xwire_rwlb2 RWLB2 VSS cparasitic c=2f
+xwire_wl3 WL3 VSS cparasitic c=2f
+xwire_rwl3 RWL3 VSS cparasitic c=2f
+xwire_rwlb3 RWLB3 VSS cparasitic c=2f
+xwire_wl4 WL4 VSS cparasitic c=2f
+xwire_rwl4 RWL4 VSS cparasitic c=2f
+xwire_rwlb4 RWLB4 VSS cparasitic c=2f
+xwire_wl5 WL5 VSS cparasitic c=2f
+xwire_rwl5 RWL5 VSS cparasitic c=2f
+xwire_rwlb5 RWLB5 VSS cparasitic c=2f
+xwire_wl6 WL6 VSS cparasitic c=2f
+xwire_rwl6 RWL6 VSS cparasitic c=2f
+xwire_rwlb6 RWLB6 VSS cparasitic c=2f
+xwire_wl7 WL7 VSS cparasitic c=2f
+xwire_rwl7 RWL7 VSS cparasitic c=2f
+xwire_rwlb7 RWLB7 VSS cparasitic c=2f
+xwire_wl8 WL8 VSS cparasitic c=2f
+xwire_rwl8 RWL8 VSS cparasitic c=2f
+xwire_rwlb8 RWLB8 VSS cparasitic c=2f
+xwire_wl9 WL9 VSS cparasitic c=2f
+xwire_rwl9 RWL9 VSS cparasitic c=2f
+xwire_rwlb9 RWLB9 VSS cparasitic c=2f
+xwire_wl10 WL10 VSS cparasitic c=2f
+xwire_rwl10 RWL10 VSS cparasitic c=2f
+xwire_rwlb10 RWLB10 VSS cparasitic c=2f
+xwire_wl11 WL11 VSS cparasitic c=2f
+xwire_rwl11 RWL11 VSS cparasitic c=2f
+xwire_rwlb11 RWLB11 VSS cparasitic c=2f
+xwire_wl12 WL12 VSS cparasitic c=2f
+xwire_rwl12 RWL12 VSS cparasitic c=2f
+xwire_rwlb12 RWLB12 VSS cparasitic c=2f
+xwire_wl13 WL13 VSS cparasitic c=2f
+xwire_rwl13 RWL13 VSS cparasitic c=2f
+xwire_rwlb13 RWLB13 VSS cparasitic c=2f
+xwire_wl14 WL14 VSS cparasitic c=2f
+xwire_rwl14 RWL14 VSS cparasitic c=2f
+xwire_rwlb14 RWLB14 VSS cparasitic c=2f
+xwire_wl15 WL15 VSS cparasitic c=2f
+xwire_rwl15 RWL15 VSS cparasitic c=2f
+xwire_rwlb15 RWLB15 VSS cparasitic c=2f
+xwire_pch_n PCH_N VSS cparasitic c=3f
+xwire_saeg SAEG VSS cparasitic c=3f
 xwire_wen WEN VSS cparasitic c=12f
 xwire_clk CLK VSS cparasitic c=12f
-xwire_vrefi VREFI VSS cparasitic c=15f
+xwire_vrefi VREFI VSS cparasitic c=5f
 
 .ends weyrbl_array

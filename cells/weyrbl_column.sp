@@ -27,9 +27,4 @@ xsense RBL VREFI SAEG Q VDD VSS weyrbl_sense
 * bitline capacitor, the same MIM that VREFI carries, so both latch inputs take the same kickback
 xbalance RBL VSS cap_cmim w=3.6u l=3.6u
 
-* wire loads
-xwire_rbl RBL VSS cparasitic c=6f
-xwire_bl BL VSS cparasitic c=6f
-xwire_blb BLB VSS cparasitic c=6f
-
 .ends weyrbl_column
