@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan of weyrbl was reviewed before any circuit was drawn, and again later by reading the plan
-against the specification. Each finding below is a concrete case that broke the plan, with the fix
-that the design now carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
-and figures come from the schematic unless a row says otherwise.
+The plan of weyrbl was reviewed before any circuit was drawn, again by reading the plan against
+the specification, and a third time once the schematic macro had landed (R9 to R15). Each finding
+below is a concrete case that broke the plan or the circuit, with the fix that the design now
+carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml`` and
+``signoff/weyrbl_column.toml``, and figures come from the schematic unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +93,78 @@ and figures come from the schematic unless a row says otherwise.
      - ``checkerboard`` at typical, and the cycle-level test ``tests/test_stimulus.py``, which
        runs the sequence on an array model with the aliasing slip and shows that the new sequence
        finds it and the plain write-all, read-all sequence does not.
+   * - R9
+     - VREF was said to take any source impedance, but only a 50 Ohm source was simulated. A
+       divider of about 10 kOhm Thevenin resistance off VDD recovers with about 7 ns, so part of
+       each read's kick is still on VREFI at the next read, with the sign of the last word.
+     - major
+     - A bench drives VREF from a divider of kit rppd resistors off VDD and reads an all-0 word,
+       an all-1 word and the all-0 word again back to back. A sweep of the divider's Thevenin
+       resistance gives the largest source impedance at which the window still holds, and the
+       datasheet states it in place of the old claim.
+     - ``vref`` bench, the project's row ``vref_divider_window`` at all five corners with
+       10 kOhm, and ``make vref-sweep`` outside CI.
+   * - R10
+     - An ``.ic`` on a node that does not exist is only a warning in ngspice, so a renamed net
+       leaves a bench running from no defined state while it still prints figures.
+     - major
+     - Every bench that sets state with ``.ic`` reads a sample of the nodes it set 1 ns into the
+       run (every column's selected cells, a few unselected cells and output latches) and exits
+       non-zero if one is off its level by more than a fifth of VDD. signoff also refuses a run
+       whose log holds such a warning.
+     - ``read``, ``energy``, ``leakage``, ``vref``, ``offset`` and ``column`` benches.
+   * - R11
+     - The offset bench stood a current-controlled source of gain 15 in for the other fifteen
+       sense amplifiers on VREFI, an ideal element between blocks that also copied this latch's
+       balanced kick, while in the array a column reading 0 draws its whole tail through the
+       VREFI side.
+     - major
+     - The bench carries fifteen real sense amplifiers on the array's VREFI network, their
+       bitlines all reading 1 or all reading 0. At typical over 30 samples the sigma is 5.62 mV
+       with the others at 1 and 5.53 mV with them at 0, so the bench runs with the others at 1.
+       The mean offset follows the others' data, +24 mV and -27 mV, where the stand-in had kept it
+       within 2 mV of zero. The sense window is measured before the decision and keeps more than
+       230 mV after that shift at every corner.
+     - ``offset`` bench at every corner, ``signoff sim signoff/weyrbl.toml offset --at others=0,1``
+       for the comparison.
+   * - R12
+     - A planted circuit fault in a drawn block can't move a model figure, since the benches
+       simulate the extraction.
+     - major
+     - The fault that must move a model figure is to sit in a block that stays on the schematic
+       where it is caught (the sense amplifier's input pair).
+     - Not yet covered. The model is not built yet and its fault stands in ``signoff/pending``.
+   * - R13
+     - A mismatch spread can't be measured inside the model's command, which is one sample.
+     - major
+     - The spreads are to come from the kit's mismatch parameters and the devices' sizes, with
+       sensitivities from nominal runs.
+     - Not yet covered. The model is not built yet.
+   * - R14
+     - KLU, set for every run, breaks the model's ``.noise`` run.
+     - minor
+     - The solver is to be switched back in the model's noise deck alone.
+     - Not yet covered. The model is not built yet.
+   * - R15
+     - With the column drawn, the energy and leakage benches simulate its extraction while their
+       rows say schematic, and a ``--schematic`` run lacks the column's wire loads.
+     - minor
+     - The README and the datasheet say that CI's read energy and hold leakage come from the
+       extracted column with the rest of the macro on its schematic, the harder test of both.
+     - ``energy`` and ``leakage`` benches, whose ``cells.spice`` holds the extracted column.
+   * - A2
+     - The flip-flop, inverter and NAND subcircuits were written twice or three times, in the
+       control, the write driver and the decoder, with the same devices, so a sizing fix in one
+       copy would miss the others.
+     - minor
+     - One block a file: ``weyrbl_flop``, ``weyrbl_inv``, ``weyrbl_nand2`` and ``weyrbl_nand3``,
+       instanced wherever they are used and listed as cells.
+     - ``leakage`` at fast and 25 C gives the same 0.8635 nA per bit as before the change, and the
+       ``pattern`` row at every corner.
+   * - A3
+     - The read bench read row 5 only, so the cell farthest from the sense amplifier, at the far
+       end of RBL, was never read.
+     - minor
+     - Each run reads row 5 and then row 15, the top row of the drawn column, with opposite data,
+       and prints the access, window and shift of each row beside the worst of both.
+     - ``read`` bench at every corner on the extracted column.

@@ -39,3 +39,15 @@ The first checkerboard ran with trapezoidal integration at reltol 1e-3 and a ste
 ## Offset bench too slow for thirty samples at five corners
 
 The first offset bench ramped the input difference over 160 decisions in one 3.2 us transient and took about 90 s of CPU a sample, and a bisection that reloaded the circuit for each trial still took 37 s. The bench now starts the bitline through a switch that opens before the decision, so a trial only alters a source, and runs nine trials of 3.6 ns over a range of 30 mV either side. It takes 7 to 11 s a sample, and its results lie within 0.24 mV of the reloading bench on 32 samples at five corners.
+
+## The offset bench's reference input floated
+
+The first offset bench with real sense amplifiers on VREFI for the other fifteen columns gave an offset past the end of its search range, first ±30 mV and then ±120 mV, in every sample. The stand-in current source had been removed together with the 0 V source that joined the device's reference input to VREFI, so that input floated. The device's INN now sits on VREFI directly, and the search covers ±120 mV in eleven trials.
+
+## Mean offset follows the other columns' data
+
+With real sense amplifiers on VREFI, the mean offset at typical is -27 mV when the other fifteen columns read 0 and +24 mV when they read 1 (30 samples each), where the current-source stand-in kept it within 2 mV of zero. A latch whose bitline is near ground draws its whole tail through its VREFI input, so it kicks VREFI harder than a balanced latch, and one whose bitline is at VDD kicks it less. The sigma stays at 5.5 to 5.6 mV. Nothing was changed in the circuit, because the sense window is measured before the decision and is more than 230 mV larger than the shift, and the shift is named in the datasheet beside the offset row.
+
+## MIM plate missed the VSS strap
+
+When the sense amplifier was redrawn taller, its input moved 1.56 um to the left, and the column script placed the RBL balance capacitor over the via stack that feeds its top plate. Its bottom plate then ended 5 nm short of the VSS strap's via stack, and the script stopped on its own check of that overlap. The capacitor is now placed far enough right to cover the strap whatever the input's position.
