@@ -103,30 +103,34 @@ def write(name, ops):
     print(f"wrote {name}: {len(ops)} cycles, {len(expect) - 2} reads, stop at {stop_ns:g} ns")
 
 
+def held(q, qb, level):
+    """One .ic line that sets a node pair to a level and its complement."""
+    return f".ic v({q})={{({level})*vdd}} v({qb})={{(1-({level}))*vdd}}"
+
+
+def write_initial(name, lines):
+    (HERE / f"{name}.ic").write_text("\n".join([f"* {name} stored data (written by make_stimulus.py)", ""] + lines) + "\n")
+    print(f"wrote {name}.ic")
+
+
 def initial(name, word_of_row, latch):
     """Type out .ic lines for every storage node and for the output latch of every column."""
-    lines = [f"* {name} stored data (written by make_stimulus.py)", ""]
+    lines = []
     for row in range(WORDS):
         for bit in range(BITS):
-            level = word_of_row(row, bit)
-            q, qb = (ARRAY_CELL.format(bit=bit, row=row, node=node) for node in ("q", "qb"))
-            lines.append(f".ic v({q})={{({level})*vdd}} v({qb})={{(1-({level}))*vdd}}")
+            cell = (ARRAY_CELL.format(bit=bit, row=row, node=node) for node in ("q", "qb"))
+            lines.append(held(*cell, word_of_row(row, bit)))
     for bit in range(BITS):
-        q, qb = (ARRAY_LATCH.format(bit=bit, node=node) for node in (LATCH_Q, LATCH_QB))
-        lines.append(f".ic v({q})={{({latch})*vdd}} v({qb})={{(1-({latch}))*vdd}}")
-    (HERE / f"{name}.ic").write_text("\n".join(lines) + "\n")
-    print(f"wrote {name}.ic")
+        lines.append(held(*(ARRAY_LATCH.format(bit=bit, node=node) for node in (LATCH_Q, LATCH_QB)), latch))
+    write_initial(name, lines)
 
 
 def initial_column(name, row, latch):
     """Type out .ic lines for the storage nodes and the output latch of the lone column bench."""
-    lines = [f"* {name} stored data (written by make_stimulus.py)", ""]
-    for each in range(WORDS):
-        level = "stored" if each == row else "unselected"
-        lines.append(f".ic v(xdut.xcell{each}.q)={{({level})*vdd}} v(xdut.xcell{each}.qb)={{(1-({level}))*vdd}}")
-    lines.append(f".ic v(xdut.xsense.{LATCH_Q})={{({latch})*vdd}} v(xdut.xsense.{LATCH_QB})={{(1-({latch}))*vdd}}")
-    (HERE / f"{name}.ic").write_text("\n".join(lines) + "\n")
-    print(f"wrote {name}.ic")
+    lines = [held(f"xdut.xcell{each}.q", f"xdut.xcell{each}.qb", "stored" if each == row else "unselected")
+             for each in range(WORDS)]
+    lines.append(held(f"xdut.xsense.{LATCH_Q}", f"xdut.xsense.{LATCH_QB}", latch))
+    write_initial(name, lines)
 
 
 if __name__ == "__main__":
