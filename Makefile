@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep clean
 
 # checkerboard through the whole array at typical
-main:
+main: layout
 	signoff sim signoff/weyrbl.toml checkerboard --corner typical
 
 # what CI runs
@@ -34,7 +34,7 @@ signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner
-bench:
+bench: layout
 	signoff sim signoff/weyrbl.toml $(BENCH) --corner $(CORNER)
 
 # block benches at the crossings of the ranges, outside CI
