@@ -10,10 +10,11 @@ rref vref_source vref 50
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)
-* Only bit values are judged here, so the tolerance is relaxed and the step may grow to 1 ns
-* between edges. Against a run at reltol 1e-4 with a 50 ps step, RBL moved by at most 2 mV.
+* Only bit values are judged here, so the tolerance is relaxed and the step may grow to 500 ps
+* between edges. With 1 ns the bench's clock buffer stopped on 'timestep too small' at the first
+* edge once the column was extracted.
 option reltol=1e-3 method=gear
-tran 50p 1345n 0 1n
+tran 50p 1345n 0 500p
 rusage time
 set wr_singlescale
 set wr_vecnames
