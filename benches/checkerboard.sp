@@ -11,10 +11,9 @@ rref vref_source vref 50
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)
 * Only bit values are judged here, so the tolerance is relaxed and the step may grow to 500 ps
-* between edges. At that tolerance the runs stopped on 'timestep too small' at strongly driven
-* nodes (the bench's clock buffer, WEN), so the step is held to 500 ps and a 1 TOhm shunt and a
-* gmin of 1e-11 S sit on every node, far below any current that decides a bit.
-option reltol=1e-3 method=gear gmin=1e-11 rshunt=1e12
+* between edges. With KLU at this tolerance, runs stopped on 'timestep too small' at strongly
+* driven nodes (the bench's clock buffer, WEN), so these two decks switch back to the sparse solver.
+option reltol=1e-3 method=gear sparse
 tran 50p 1345n 0 500p
 rusage time
 set wr_singlescale
