@@ -20,13 +20,18 @@ vbench vbench 0 {vdd}
 
 * clock and sense phase through kit buffers
 * With clock_on at 0 both stay low and their period stretches to 1 s, so a hold run has no edges to step through.
-vclock clock_source 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})
+* The sources reach the buffers through 50 Ohm, since an ideal source on the gates of the clock
+* buffer stopped runs on 'timestep too small' at its inner node.
+vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})
+rclock clock_drive clock_source 50
 xclock clk clock_source vbench 0 sg13g2_buf_8
-vsae sae_source 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n {20n + (1-clock_on)*1})
+vsae sae_drive 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n {20n + (1-clock_on)*1})
+rsae sae_drive sae_source 50
 xsae sae sae_source vbench 0 sg13g2_buf_2
 
 * controller flops, cleared for the first edge
-vreset reset_b 0 pwl(0 0 2n 0 2.1n {vdd})
+vreset reset_drive 0 pwl(0 0 2n 0 2.1n {vdd})
+rreset reset_drive reset_b 50
 xflop_re re clk next_re reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_we we clk next_we reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_a0 a0 clk next_a0 reset_b vbench 0 sg13g2_dfrbpq_1
