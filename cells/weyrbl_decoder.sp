@@ -28,7 +28,10 @@ xpre_high3 PRE_HIGHN3 PRE_HIGH3 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 
 * row drivers, alike in every row
 * The 0.9 um NAND3 stack pulls down about as fast as a 0.3 um inverter.
-* WL and RWL inverters of 0.6/1.2 um drive sixteen cell gates and 10 fF of wire.
+* WL inverters of 0.6/1.2 um drive sixteen cell gates and the row line.
+* RWL inverters of 2/4 um drive about 80 fF of extracted row line, which couples to RWLB falling
+* beside it. With 0.6/1.2 um RWL reached VDD/2 only 1 ns before SAEG at slow, and the sense window
+* of a read of 0 fell to 95 mV.
 * The 8 um RWLB sink is sized for at most 50 mV of bounce under sixteen read currents, and its
 * 1 um PMOS only restores RWLB between reads. The 0.6/1.8 um stage before it drives its gate.
 
@@ -36,7 +39,7 @@ xpre_high3 PRE_HIGHN3 PRE_HIGH3 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xwrite0_n PRE_LOW0 PRE_HIGH0 WREN WRITEN0 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite0 WRITEN0 WL0 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread0_n PRE_LOW0 PRE_HIGH0 RDEN READN0 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread0 READN0 RWL0 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread0 READN0 RWL0 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink0_g READN0 SINK0 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink0 SINK0 RWLB0 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -44,7 +47,7 @@ xsink0 SINK0 RWLB0 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite1_n PRE_LOW1 PRE_HIGH0 WREN WRITEN1 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite1 WRITEN1 WL1 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread1_n PRE_LOW1 PRE_HIGH0 RDEN READN1 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread1 READN1 RWL1 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread1 READN1 RWL1 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink1_g READN1 SINK1 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink1 SINK1 RWLB1 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -52,7 +55,7 @@ xsink1 SINK1 RWLB1 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite2_n PRE_LOW2 PRE_HIGH0 WREN WRITEN2 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite2 WRITEN2 WL2 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread2_n PRE_LOW2 PRE_HIGH0 RDEN READN2 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread2 READN2 RWL2 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread2 READN2 RWL2 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink2_g READN2 SINK2 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink2 SINK2 RWLB2 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -60,7 +63,7 @@ xsink2 SINK2 RWLB2 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite3_n PRE_LOW3 PRE_HIGH0 WREN WRITEN3 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite3 WRITEN3 WL3 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread3_n PRE_LOW3 PRE_HIGH0 RDEN READN3 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread3 READN3 RWL3 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread3 READN3 RWL3 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink3_g READN3 SINK3 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink3 SINK3 RWLB3 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -68,7 +71,7 @@ xsink3 SINK3 RWLB3 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite4_n PRE_LOW0 PRE_HIGH1 WREN WRITEN4 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite4 WRITEN4 WL4 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread4_n PRE_LOW0 PRE_HIGH1 RDEN READN4 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread4 READN4 RWL4 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread4 READN4 RWL4 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink4_g READN4 SINK4 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink4 SINK4 RWLB4 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -76,7 +79,7 @@ xsink4 SINK4 RWLB4 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite5_n PRE_LOW1 PRE_HIGH1 WREN WRITEN5 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite5 WRITEN5 WL5 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread5_n PRE_LOW1 PRE_HIGH1 RDEN READN5 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread5 READN5 RWL5 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread5 READN5 RWL5 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink5_g READN5 SINK5 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink5 SINK5 RWLB5 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -84,7 +87,7 @@ xsink5 SINK5 RWLB5 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite6_n PRE_LOW2 PRE_HIGH1 WREN WRITEN6 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite6 WRITEN6 WL6 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread6_n PRE_LOW2 PRE_HIGH1 RDEN READN6 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread6 READN6 RWL6 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread6 READN6 RWL6 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink6_g READN6 SINK6 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink6 SINK6 RWLB6 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -92,7 +95,7 @@ xsink6 SINK6 RWLB6 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite7_n PRE_LOW3 PRE_HIGH1 WREN WRITEN7 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite7 WRITEN7 WL7 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread7_n PRE_LOW3 PRE_HIGH1 RDEN READN7 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread7 READN7 RWL7 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread7 READN7 RWL7 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink7_g READN7 SINK7 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink7 SINK7 RWLB7 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -100,7 +103,7 @@ xsink7 SINK7 RWLB7 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite8_n PRE_LOW0 PRE_HIGH2 WREN WRITEN8 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite8 WRITEN8 WL8 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread8_n PRE_LOW0 PRE_HIGH2 RDEN READN8 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread8 READN8 RWL8 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread8 READN8 RWL8 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink8_g READN8 SINK8 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink8 SINK8 RWLB8 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -108,7 +111,7 @@ xsink8 SINK8 RWLB8 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite9_n PRE_LOW1 PRE_HIGH2 WREN WRITEN9 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite9 WRITEN9 WL9 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread9_n PRE_LOW1 PRE_HIGH2 RDEN READN9 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread9 READN9 RWL9 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread9 READN9 RWL9 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink9_g READN9 SINK9 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink9 SINK9 RWLB9 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -116,7 +119,7 @@ xsink9 SINK9 RWLB9 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite10_n PRE_LOW2 PRE_HIGH2 WREN WRITEN10 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite10 WRITEN10 WL10 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread10_n PRE_LOW2 PRE_HIGH2 RDEN READN10 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread10 READN10 RWL10 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread10 READN10 RWL10 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink10_g READN10 SINK10 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink10 SINK10 RWLB10 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -124,7 +127,7 @@ xsink10 SINK10 RWLB10 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite11_n PRE_LOW3 PRE_HIGH2 WREN WRITEN11 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite11 WRITEN11 WL11 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread11_n PRE_LOW3 PRE_HIGH2 RDEN READN11 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread11 READN11 RWL11 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread11 READN11 RWL11 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink11_g READN11 SINK11 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink11 SINK11 RWLB11 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -132,7 +135,7 @@ xsink11 SINK11 RWLB11 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite12_n PRE_LOW0 PRE_HIGH3 WREN WRITEN12 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite12 WRITEN12 WL12 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread12_n PRE_LOW0 PRE_HIGH3 RDEN READN12 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread12 READN12 RWL12 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread12 READN12 RWL12 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink12_g READN12 SINK12 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink12 SINK12 RWLB12 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -140,7 +143,7 @@ xsink12 SINK12 RWLB12 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite13_n PRE_LOW1 PRE_HIGH3 WREN WRITEN13 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite13 WRITEN13 WL13 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread13_n PRE_LOW1 PRE_HIGH3 RDEN READN13 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread13 READN13 RWL13 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread13 READN13 RWL13 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink13_g READN13 SINK13 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink13 SINK13 RWLB13 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -148,7 +151,7 @@ xsink13 SINK13 RWLB13 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite14_n PRE_LOW2 PRE_HIGH3 WREN WRITEN14 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite14 WRITEN14 WL14 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread14_n PRE_LOW2 PRE_HIGH3 RDEN READN14 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread14 READN14 RWL14 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread14 READN14 RWL14 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink14_g READN14 SINK14 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink14 SINK14 RWLB14 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
@@ -156,7 +159,7 @@ xsink14 SINK14 RWLB14 VDD VSS weyrbl_inv wn=8u wp=1.0u
 xwrite15_n PRE_LOW3 PRE_HIGH3 WREN WRITEN15 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
 xwrite15 WRITEN15 WL15 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread15_n PRE_LOW3 PRE_HIGH3 RDEN READN15 VDD VSS weyrbl_nand3 wn=0.9u wp=0.5u
-xread15 READN15 RWL15 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
+xread15 READN15 RWL15 VDD VSS weyrbl_inv wn=2.0u wp=4.0u
 xsink15_g READN15 SINK15 VDD VSS weyrbl_inv wn=0.6u wp=1.8u
 xsink15 SINK15 RWLB15 VDD VSS weyrbl_inv wn=8u wp=1.0u
 
