@@ -63,10 +63,10 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - Under a planted layout fault the benches cannot reach the storage nodes that they set with
        ``.ic`` inside a drawn column, so the run ends on an error, which is no catch.
      - major
-     - The layout fault is to be aimed at the column configuration's DRC or LVS, which reruns no
-       bench.
-     - Not yet covered. The column layout and its fault are not built yet and stand in
-       ``signoff/pending``.
+     - The layout fault is aimed at the column configuration's LVS, which reruns no bench.
+     - The fault ``column_precharge_via`` in ``signoff/weyrbl_column.toml`` leaves out the Via1
+       between the precharge drain and RBL. Its build redraws the column, and LVS of the copy fails
+       on the open RBL, with no bench run.
    * - R7
      - The whole-array checkerboard at a 10 ps step takes over two hours of CPU, past signoff's
        30-minute run limit.

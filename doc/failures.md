@@ -51,3 +51,11 @@ With real sense amplifiers on VREFI, the mean offset at typical is -27 mV when t
 ## MIM plate missed the VSS strap
 
 When the sense amplifier was redrawn taller, its input moved 1.56 um to the left, and the column script placed the RBL balance capacitor over the via stack that feeds its top plate. Its bottom plate then ended 5 nm short of the VSS strap's via stack, and the script stopped on its own check of that overlap. The capacitor is now placed far enough right to cover the strap whatever the input's position.
+
+## Whole-array runs stopped on 'timestep too small'
+
+The pattern and checkerboard decks judge bit values alone, and ran at reltol 1e-3 for speed while every other bench keeps the configuration's 1e-4. The pattern bench at the fast corner with 1.08 V and 105 C, a crossing of the ranges, stopped 0.45 ns after the first clock edge on 'timestep too small' at a node inside the bench's own clock buffer (sg13g2_buf_8). Once the column's extraction replaced its schematic, the checkerboard at typical stopped the same way 0.35 ns after that edge, and with the step held to 200 ps the pattern bench at fast stopped at 229 ns on WEN, the write-enable bus. Trials from the same netlists then passed or failed at those instants from one small change of settings to the next: a maximum step of 100 ps, 200 ps or 500 ps, reltol at 2e-4, a 1 TOhm shunt or a gmin of 1e-11 S on every node, or the sparse solver in place of KLU got past one failure, and the same change, or two of them together, stopped another run elsewhere (the pattern bench at slow with the sparse solver stopped at 2.6 ns). No setting at reltol 1e-3 held everywhere, and back at the configuration's 1e-4 the pattern bench at slow still stopped at 2.6 ns, before the first clock edge, at the clock buffer's inner node, and with the clock buffer fed through 50 Ohm, at its input. Both nodes were quiet then, while the bench flops came out of reset, and in a run that went through the buffer's input stayed within a few tenths of a microvolt of 0 V. With the voltage tolerance at 10 uV in place of 1 uV, the first 40 ns of the pattern bench at all five corners and at fast with 1.08 V, and of the checkerboard at typical, went through. The harness now feeds the clock, the sense phase and the bench flops' reset through 50 Ohm each, as a board would, and the pattern and checkerboard decks keep the configuration's reltol of 1e-4 and KLU with a voltage tolerance of 10 uV and the step held to 200 ps and 500 ps. The crossing is kept as the row `pattern_fast_low_supply`.
+
+## Sense window of 95 mV at slow on the extracted column
+
+The first CI run on the extracted column gave a sense window of 95 mV at the slow corner, where the schematic had given 269 mV, while typical stayed at 264 mV. RWL reached VDD/2 only 1.0 ns before SAEG rose. The extracted row line carries about 4.8 fF in each column, 77 fF over sixteen, much of it to RWLB, which falls beside it as RWL rises, where the schematic had assumed 10 fF of wire. The 0.6/1.2 um RWL inverter then rose too slowly at ss, 1.08 V and 105 C. With 2/4 um it reaches VDD/2 0.32 ns earlier, and a read of 0 leaves RBL 346 mV under VREFI at the sense instant in a single read at slow (`read` deck cut to one run).
