@@ -23,15 +23,15 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the CI run of `.ci/run` on a fresh clone. Every figure comes from the schematic with estimated wire loads, at the corner that the Where column names, and the three rows marked extracted are held to the schematic until the column is drawn. The rows that are not measured belong to the BIST controller and the margin model, which are not built yet and stand in `signoff/pending`.
+The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit ac44b83 with an empty HOME. signoff's kind "models" prints "met on the schematic" for every figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The last row's title said schematic in that run and has since been corrected. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy and hold leakage therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM and the offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The rows that are not measured belong to the BIST controller and the margin model, which are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | A written pattern and its inverse read back at every corner, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Read access, RWL to latched data (extracted) | at most 6 | 2.8877 | ns | fs | 2.8403 | 2.8877 | met on the schematic |
-| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 268.78 | mV | slow | 268.78 | 277.08 | met on the schematic |
-| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.005 | mV | fast | 0.005 | 0.005 | met on the schematic |
+| Read access, RWL to latched data (extracted) | at most 6 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic |
+| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 258.52 | mV | slow | 258.52 | 267.46 | met on the schematic |
+| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.019904 | mV | fast | 0.019904 | 0.019904 | met on the schematic |
 | BIST routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured |
 | BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
@@ -40,12 +40,23 @@ The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in
 | March BIST against the cycle-level array stub, failed tests | at most 0 |  |  |  |  |  | not measured |
 | BIST reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | Read-margin model against the extracted column at the sense instant | at most 20 |  | mV |  |  |  | not measured |
-| Read energy per 16-bit word at typical (schematic) | at most 4 | 2.9548 | pJ | typical | 2.9548 | 2.9548 | met on the schematic |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.86348 | nA | fast temp=25 | 0.86348 | 0.86348 | met on the schematic |
+| Read energy per 16-bit word at typical (schematic) | at most 4 | 3.9211 | pJ | typical | 3.9211 | 3.9211 | met on the schematic |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.92894 | nA | fast temp=25 | 0.92894 | 0.92894 | met on the schematic |
 | Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
-| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4044 | mV | fast, sigma of 30 samples | 5.0875 | 6.4044 | met on the schematic |
-| Read access, RWL to latched data (extracted), stretch | at most 4 | 2.8877 | ns | fs | 2.8403 | 2.8877 | met on the schematic (stretch) |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.036 | nA | fast | 14.036 | 14.036 | met on the schematic (stretch) |
+| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4043 | mV | fast, sigma of 30 samples | 5.2635 | 6.4043 | met on the schematic |
+| Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic (stretch) |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 15.146 | nA | fast | 15.146 | 15.146 | met on the schematic (stretch) |
+| A written pattern and its inverse read back at fast, 1.08 V and 105 C, bit errors | at most 0 | 0 |  | fast vdd=1.08 | 0 | 0 | met on the schematic |
+| Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 230.22 | mV | fast | 230.22 | 242.96 | met on the schematic |
+
+The column's own configuration judges the drawn column alone: zero DRC errors in the kit's main and extra rules, an LVS match, and the extracted column read at the fast corner and 105 C.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Extracted column, bitline shift at the sense instant between unselected cells all at 0 and all at 1, fast and 105 C | at most 15 | 0.014 | mV | fast | 0.014 | 0.014 | met |
+| LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 |  |  |  |  |  | not measured |
+
+The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit (`weyrbl_column.area_um2` of that run). What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
 
 ## Ports
 
@@ -58,7 +69,7 @@ The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in
 | A[3:0] | input | Word address. |
 | D[15:0] | input | Write data. |
 | Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. |
-| VREF | input | Read reference, 250 mV below VDD. It reaches VREFI through a 5 kOhm rppd resistor, so any source impedance serves. |
+| VREF | input | Read reference, 250 mV below VDD. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor, and a source of up to 80 kOhm keeps the sense window (see the datasheet). |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
 ## Timing
@@ -68,8 +79,8 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | Event | Time after CLK rises | Run |
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
-| RWL rises at its driver | about 1.1 ns | read, typical, schematic |
-| Q valid | about 4.0 ns (read access from RWL 2.86 ns) | read, typical, schematic |
+| RWL rises at its driver | about 1.3 ns | read, typical, extracted column |
+| Q valid | about 4.5 ns (read access from RWL 3.20 ns) | read, typical, extracted column |
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
@@ -87,17 +98,21 @@ To run the tests that CI runs (the pytest tests, then `signoff run` on every con
 
     .ci/run
 
-Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`.
+Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`. `make layout` writes the column's GDS to `build/layout/`, `make layout-rules` measures LU.b and the wide-metal spacing rules on it with the project's own script, and `make layout-png` redraws the picture in `doc/img/`. Two targets run outside CI and record their results in `doc/`: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), and `make vref-sweep` runs the VREF divider bench over its Thevenin resistance (the datasheet).
 
-On 8 cores the CI run of `.ci/run` took 1156 s (19.3 minutes) of wall time. Its longest simulation, the checkerboard at typical, took 18.9 CPU minutes, within the plan's budget of 20.
+The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
+
+On 8 cores that CI run took 3125 s (52 minutes) of wall time, while a two-process VREF sweep ran beside it on the same machine. Its longest simulation, the checkerboard at typical, took 51.2 CPU minutes, past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.7 times the run time of the schematic checkerboard at reltol 1e-3.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, hand-written, and `make_netlists.py`, which types out the regular column and array netlists |
+| `layout/` | The gdstk scripts that draw the bitcell, the sense amplifier and the read column, their drawing helpers, and `rules.py`, the project's own LU.b and wide-metal spacing check |
 | `benches/` | ngspice decks, the shared whole-array harness, the stimulus generator and the post scripts that count read errors and measure the SNM |
 | `design/` | gm/ID and delay table scripts |
-| `signoff/` | The configuration, the locked limits and the list of what is still open (`signoff/pending`) |
-| `tests/` | pytest tests of the measurement and stimulus scripts, and the planted circuit fault |
+| `signoff/` | The configurations of the macro and of the drawn column, the locked limits and the list of what is still open (`signoff/pending`) |
+| `crossings/` | The configuration of the two passives crossings, which CI does not run |
+| `tests/` | pytest tests of the measurement, stimulus and layout rule scripts, and the planted circuit and layout faults |
 | `doc/` | Datasheet, design review table, design failures and plots |

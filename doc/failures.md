@@ -59,3 +59,7 @@ The pattern and checkerboard decks judge bit values alone, and ran at reltol 1e-
 ## Sense window of 95 mV at slow on the extracted column
 
 The first CI run on the extracted column gave a sense window of 95 mV at the slow corner, where the schematic had given 269 mV, while typical stayed at 264 mV. RWL reached VDD/2 only 1.0 ns before SAEG rose. The extracted row line carries about 4.8 fF in each column, 77 fF over sixteen, much of it to RWLB, which falls beside it as RWL rises, where the schematic had assumed 10 fF of wire. The 0.6/1.2 um RWL inverter then rose too slowly at ss, 1.08 V and 105 C. With 2/4 um it reaches VDD/2 0.32 ns earlier, and a read of 0 leaves RBL 346 mV under VREFI at the sense instant in a single read at slow (`read` deck cut to one run).
+
+## Checkerboard past its CPU budget
+
+With the column extracted, reltol back at 1e-4 and the step held to 500 ps, the checkerboard at typical took 51.2 CPU minutes in CI, where the plan budgets 20 and the schematic checkerboard at reltol 1e-3 had taken 18.9. It stays within its bench's limit of 80 minutes, and CI took 52 minutes of wall time on 8 cores, inside the 60-minute bound but past the 30-minute aim. No cheaper setting has been found that also runs every corner to the end.
