@@ -56,6 +56,8 @@ The column's own configuration judges the drawn column alone: zero DRC errors in
 | Extracted column, bitline shift at the sense instant between unselected cells all at 0 and all at 1, fast and 105 C | at most 15 | 0.014 | mV | fast | 0.014 | 0.014 | met |
 | LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 |  |  |  |  |  | not measured |
 
+signoff does not measure the last row, because it runs a command bench only where the command reads a netlist, and the row stands in `signoff/pending` with that reason. In the same CI run `make layout-rules` measured the column's GDS with `layout/rules.py` and printed `rule_violations = 0`, and DRC with the kit's main and extra rules found nothing.
+
 The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit (`weyrbl_column.area_um2` of that run). What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
 
 ## Ports
