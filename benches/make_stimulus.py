@@ -133,6 +133,23 @@ def initial_column(name, row, latch):
     write_initial(name, lines)
 
 
+def offset_others(name, columns):
+    """Type out the other columns' sense amplifiers, output loads and bitlines of the offset bench."""
+    lines = [f"* {name}: the offset bench's other columns (written by make_stimulus.py)", ""]
+    for k in range(1, columns):
+        lines += [
+            f"xother{k} other_bl{k} vrefi saeg other_q{k} vdd 0 weyrbl_sense",
+            f"xother_load{k} other_qn{k} other_q{k} vbench 0 sg13g2_inv_1",
+            f"xother_balance{k} other_bl{k} 0 cap_cmim w=3.6u l=3.6u",
+            f"xother_wire{k} other_bl{k} 0 cparasitic c=9f",
+            f"xother_precharge{k} other_bl{k} vdd vdd weyrbl_precharge",
+            f"sother{k} other_level other_bl{k} start_control 0 start_switch",
+            f".ic v(xother{k}.qi)=0 v(xother{k}.qbi)={{vdd}}",
+        ]
+    (HERE / f"{name}.inc").write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}.inc")
+
+
 if __name__ == "__main__":
     HERE.mkdir(exist_ok=True)
     write("checkerboard", checkerboard())
@@ -146,6 +163,9 @@ if __name__ == "__main__":
 
     # lone column: row 5 against uniform unselected rows
     initial_column("column", 5, "1-stored")
+
+    # offset: the fifteen other columns on the shared VREFI
+    offset_others("offset_others", BITS)
 
     # leakage: a checkerboard, half the cells at 0
     initial("leakage", lambda row, bit: str((row + bit) % 2), "0")
