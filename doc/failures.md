@@ -63,3 +63,7 @@ The first CI run on the extracted column gave a sense window of 95 mV at the slo
 ## Checkerboard past its CPU budget
 
 With the column extracted, reltol back at 1e-4 and the step held to 500 ps, the checkerboard at typical took 51.2 CPU minutes in CI, where the plan budgets 20 and the schematic checkerboard at reltol 1e-3 had taken 18.9. It stays within its bench's limit of 80 minutes, and CI took 52 minutes of wall time on 8 cores, inside the 60-minute bound but past the 30-minute aim. No cheaper setting has been found that also runs every corner to the end.
+
+## Systematic offset in the first drawn sense amplifier
+
+The first sense amplifier layout that passed DRC and LVS added about 3 mV of systematic offset in its extraction against the schematic, read with a bisection bench of 16 steps outside signoff on the sense amplifier alone at typical. Its two halves were wired differently, so MIDP and MIDN, and SETB and RESETB, carried unequal coupling. The wiring was redrawn as an exact mirror image about the cell's centre, with the three crossings that cannot be mirrored each run between shield tracks, and the extraction's couplings of each pair now agree within 0.01 fF. The extracted offset then lay within 0.5 mV of zero at typical, at ss with 1.08 V and 105 C, and at ff with 1.32 V and -40 C, after a read of 0 and after a read of 1.
