@@ -45,6 +45,7 @@ save v(xarr.rwl5) v(xarr.rwl15) v(xarr.saeg) v(xarr.vrefi) v(q0) v(q1) v(q2) v(q
 + v(xarr.xcol0.xcell15_q) v(xarr.xcol1.xcell15_q) v(xarr.xcol2.xcell15_q) v(xarr.xcol3.xcell15_q) v(xarr.xcol4.xcell15_q) v(xarr.xcol5.xcell15_q) v(xarr.xcol6.xcell15_q) v(xarr.xcol7.xcell15_q)
 + v(xarr.xcol8.xcell15_q) v(xarr.xcol9.xcell15_q) v(xarr.xcol10.xcell15_q) v(xarr.xcol11.xcell15_q) v(xarr.xcol12.xcell15_q) v(xarr.xcol13.xcell15_q) v(xarr.xcol14.xcell15_q) v(xarr.xcol15.xcell15_q)
 + v(xarr.xcol0.xcell0_q) v(xarr.xcol7.xcell10_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xsense_qi) v(xarr.xcol15.xsense_qi)
++ v(clk)
 
 * four runs of two reads each, leaving the plots tran1 to tran4
 * Row 5 holds the stored word and row 15 its inverse, so Q toggles at both reads.
@@ -90,6 +91,7 @@ end
 set access = 0
 set window = 1
 set shift = 0
+set clock_to_q = 0
 foreach read 1 2
   set row_access = 0
   set row_window = 1
@@ -109,11 +111,36 @@ foreach read 1 2
       else
         meas tran rwl_rise when v(xarr.rwl15)=$&vhalf rise=1 from=40n
       end
+
+      * CLK edge at the macro pin that starts this read
+      * A failed measure keeps its old value, so each edge starts from -1 and is checked.
+      let clock_rise = -1
+      if $read eq 1
+        meas tran clock_rise when v(clk)=$&vhalf rise=1 from=20n
+      else
+        meas tran clock_rise when v(clk)=$&vhalf rise=1 from=40n
+      end
+      if clock_rise lt 0
+        echo "read bench: no CLK edge for read $read in run $run"
+        quit 1
+      end
+
       foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let q_edge = -1
         meas tran q_edge when v(q$column)=$&vhalf cross=$read from=20n
         let delay = q_edge - rwl_rise
         if delay gt $row_access
           set row_access = "$&delay"
+        end
+
+        * clock to Q, only from an edge inside this read's cycle
+        let clock_delay = q_edge - clock_rise
+        if q_edge lt 0 or clock_delay le 0 or clock_delay ge 20n
+          echo "read bench: q$column does not toggle in read $read of run $run"
+          quit 1
+        end
+        if clock_delay gt $clock_to_q
+          set clock_to_q = "$&clock_delay"
         end
       end
 
@@ -169,5 +196,7 @@ let bitline_shift_mv = $shift*1e3
 print read_access_ns
 print sense_window_mv
 print bitline_shift_mv
+let clock_to_q_ns = $clock_to_q*1e9
+print clock_to_q_ns
 .endc
 .end
