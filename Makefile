@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep clean
+.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep setup-hold leakage-temp model-plots clean
 
 # checkerboard through the whole array at typical
 main: layout
@@ -52,6 +52,20 @@ crossings:
 VREF_OHMS ?= 10k,20k,40k,80k
 vref-sweep:
 	signoff sim signoff/weyrbl.toml vref --corner typical,slow,fast,sf,fs --at reference_ohms=$(VREF_OHMS) --out build/vref_sweep
+
+# input register setup and hold at every corner, outside CI
+setup-hold:
+	signoff sim -j 3 signoff/weyrbl.toml setup_hold --corner typical,slow,fast,sf,fs --out build/setup_hold
+
+# hold leakage against temperature, outside CI
+leakage-temp: layout
+	signoff sim signoff/weyrbl.toml leakage --corner typical,slow,fast,sf,fs --at temp=-40,0,25,55,85,105 -j 3 --out build/leakage_temp
+	python3 doc/plot_leakage.py build/leakage_temp/spec/values.csv doc/img/leakage_temp.png
+
+# model at the five corners, its plots and table for the datasheet
+model-plots: layout
+	signoff sim signoff/weyrbl.toml model --corner typical,slow,fast,sf,fs -j 3 --out build/model
+	python3 model/plot_margin.py build/model/spec/model doc/img | tee build/model/table.md
 
 # gm/ID and delay tables
 tables:

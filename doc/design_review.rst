@@ -56,9 +56,13 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - Model agreement compared after the reference error is subtracted differs from the column
        read by about 17 mV before any modelling error.
      - major
-     - Agreement is to compare RBL - VREFI at the sense instant, model against transistors, before
-       any budget term.
-     - Not yet covered. The model is not built yet and its rows stand in ``signoff/pending``.
+     - The model integrates RBL from block runs and compares RBL - VREF with the extracted
+       column's RBL - VREFI at the sense instant, for both data levels and both unselected
+       patterns, before any budget term. The reference error, the systematic and random offset
+       and the noise enter only the margin and the failure rate.
+     - Row ``model_agreement`` at every corner (6.1 to 10.6 mV in ``make model-plots``), and
+       ``tests/test_margin.py``, where the column's own levels fed back give 0 mV and a planted
+       10 mV shift gives 10 mV in both orders.
    * - R6
      - Under a planted layout fault the benches cannot reach the storage nodes that they set with
        ``.ic`` inside a drawn column, so the run ends on an error, which is no catch.
@@ -131,20 +135,31 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - A planted circuit fault in a drawn block can't move a model figure, since the benches
        simulate the extraction.
      - major
-     - The fault that must move a model figure is to sit in a block that stays on the schematic
-       where it is caught (the sense amplifier's input pair).
-     - Not yet covered. The model is not built yet and its fault stands in ``signoff/pending``.
+     - The fault ``sense_pair_width`` types the sense amplifier's input pair 0.5 um wide in place
+       of 5.0 um. The drawn column keeps its pair, so the column read does not move, while the
+       model's sense amplifier runs on the schematic.
+     - The project's row ``model_offset_sigma`` (at most 10 mV, as the offset row) at every
+       corner. With the fault the model's offset sigma at typical rose from 4.9 to 12.9 mV and
+       its systematic offset fell from 27 to 4 mV, and the agreement stayed at 8.9 mV.
    * - R13
      - A mismatch spread can't be measured inside the model's command, which is one sample.
      - major
-     - The spreads are to come from the kit's mismatch parameters and the devices' sizes, with
-       sensitivities from nominal runs.
-     - Not yet covered. The model is not built yet.
+     - The command reads the threshold mismatch coefficients from the kit's
+       ``sg13g2_moslv_mismatch.lib`` and each device's W and L from the netlist, and steps each
+       device's gate by 10 mV in nominal runs of the sense amplifier (eleven devices of the
+       latch, trip point by bisection) and of the read path (three devices, read current).
+       The offset sigma is the root sum of squares of sensitivity times spread.
+     - ``model`` bench at every corner: 4.5 to 5.5 mV against 5.3 to 6.4 mV from the 30
+       samples of the ``offset`` row, which also carry the current-factor and size mismatch
+       that the threshold steps leave out. The datasheet gives both.
    * - R14
      - KLU, set for every run, breaks the model's ``.noise`` run.
      - minor
-     - The solver is to be switched back in the model's noise deck alone.
-     - Not yet covered. The model is not built yet.
+     - The model's noise deck switches to the sparse solver in its own ``.control`` and holds
+       the latch outputs at VDD, so that the integrating input pair has an operating point.
+       The command stops unless the density is finite and positive, and the model calls the
+       figure an estimate.
+     - ``model`` bench at every corner, 0.39 to 0.61 mV rms.
    * - R15
      - With the column drawn, the energy and leakage benches simulate its extraction while their
        rows say schematic, and a ``--schematic`` run lacks the column's wire loads.

@@ -90,7 +90,7 @@ The setup and hold times of the input registers have not been characterised yet.
 
 ## Using the project
 
-The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, a run ends SIGNOFF OPEN at best. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make, git and patch. `.ci/run` installs the Python packages of `requirements.txt` and any missing Debian packages.
+The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in `signoff/pending`, a run ends SIGNOFF OPEN at best. It also needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` for the BIST controller, Python 3.11, GNU make, git and patch. `.ci/run` installs the Python packages of `requirements.txt` (cocotb among them) and any missing Debian packages, and stops if a tool is missing.
 
 Both commands below set up a fresh machine first. To run the main job, the checkerboard through the whole array at typical, which prints its bit errors:
 
@@ -100,7 +100,15 @@ To run the tests that CI runs (the pytest tests, then `signoff run` on every con
 
     .ci/run
 
-Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`. `make layout` writes the column's GDS to `build/layout/`, `make layout-rules` measures LU.b and the wide-metal spacing rules on it with the project's own script, and `make layout-png` redraws the picture in `doc/img/`. Two targets run outside CI and record their results in `doc/`: `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`doc/crossings.md`), and `make vref-sweep` runs the VREF divider bench over its Thevenin resistance (the datasheet).
+Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=slow` runs one bench at one corner, and `make tables` rebuilds the sizing tables described in `design/README.md`. `make layout` writes the column's GDS to `build/layout/`, `make layout-rules` measures LU.b and the wide-metal spacing rules on it with the project's own script, and `make layout-png` redraws the picture in `doc/img/`. These targets run outside CI and record their results in `doc/`:
+
+| Target | What it runs | Recorded in |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
+| `make vref-sweep` | the VREF divider bench over its Thevenin resistance | datasheet, Driving VREF |
+| `make model-plots` | the margin model at the five corners, its plots and table | datasheet, Read margin against column height |
+| `make setup-hold` | the bisection of the input registers' setup and hold times | datasheet, Timing |
+| `make leakage-temp` | the leakage bench from -40 to 105 C at the five corners, its plot and table | datasheet, Hold leakage against temperature |
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
@@ -113,8 +121,12 @@ On 8 cores that CI run took 3125 s (52 minutes) of wall time, while a two-proces
 | `cells/` | One SPICE subcircuit per block, hand-written, and `make_netlists.py`, which types out the regular column and array netlists |
 | `layout/` | The gdstk scripts that draw the bitcell, the sense amplifier and the read column, their drawing helpers, and `rules.py`, the project's own LU.b and wide-metal spacing check |
 | `benches/` | ngspice decks, the shared whole-array harness, the stimulus generator and the post scripts that count read errors and measure the SNM |
+| `model/` | The read-margin model (`margin.py`), the command that makes its block runs (`blocks.py`) with their decks, and its plots |
+| `rtl/` | The March C- BIST controller in SystemVerilog |
+| `tb/` | The cocotb bench of the BIST against a cycle-level model of the array, and its reset test |
+| `flow/` | The build of the BIST controller through the stock OpenROAD flow in sg13g2_stdcell, and its timing script |
 | `design/` | gm/ID and delay table scripts |
 | `signoff/` | The configurations of the macro and of the drawn column, the locked limits and the list of what is still open (`signoff/pending`) |
 | `crossings/` | The configuration of the two passives crossings, which CI does not run |
-| `tests/` | pytest tests of the measurement, stimulus and layout rule scripts, and the planted circuit and layout faults |
+| `tests/` | pytest tests of the measurement, stimulus, model, flow report and layout rule scripts, their inputs in `tests/cases/`, and the planted circuit, layout and logic faults |
 | `doc/` | Datasheet, design review table, design failures and plots |

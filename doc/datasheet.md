@@ -51,6 +51,38 @@ The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0,
 
 The offset bench puts the sense amplifier on one RBL with its sixteen cells and on the array's VREFI network, shared with the sense amplifiers of the other fifteen columns. Its mean follows the data of those columns: at typical over 30 samples it is +24 mV when they all read 1 and -27 mV when they all read 0, with a sigma of 5.62 and 5.53 mV (`signoff sim signoff/weyrbl.toml offset --corner typical --at others=0,1`, schematic). The bench runs with the others at 1, the larger sigma. Both means lie well inside the sense window, which is measured before the decision.
 
+## Read margin against column height
+
+The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells, with the sense instant fixed as in the macro. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, each taken against RBL voltage from a DC sweep of one bitcell, on an RBL capacitance made of the drawn column's foot (precharge, sense input and balance capacitor) and a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
+
+Every parameter comes from block runs that the `model` bench makes at the corner, on the schematic bitcell and sense amplifier and the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREF at the sense instant is compared with RBL - VREFI of the extracted column, read in the same bench with the same drivers, for both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
+
+| Term | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| Agreement with the extracted column (mV) | 8.9 | 6.1 | 10.1 | 8.3 | 10.6 |
+| Window of a 0, 16 cells (mV) | 945 | 714 | 1068 | 793 | 1070 |
+| Window of a 1, 16 cells (mV) | 272 | 267 | 277 | 269 | 274 |
+| RBL capacitance, 16 cells (fF) | 47.5 | 49.6 | 43.9 | 47.6 | 47.4 |
+| Read current at VREF (uA) | 57.7 | 30.4 | 81.9 | 35.1 | 88.2 |
+| Read current sigma (%) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
+| Offset sigma (mV) | 4.88 | 4.77 | 5.47 | 4.50 | 4.99 |
+| Systematic offset, others at 0 / 1 (mV) | -26.7 / +24.6 | -17.6 / +20.4 | -32.5 / +22.3 | -21.9 / +25.6 | -34.2 / +27.9 |
+| Input noise estimate (mV rms) | 0.48 | 0.56 | 0.61 | 0.39 | 0.40 |
+| VREFI error (mV) | 10.8 | 14.5 | 10.3 | 10.0 | 11.4 |
+| Margin, 16 cells (mV) | 237 | 233 | 244 | 234 | 234 |
+| Margin, 128 cells (mV) | 220 | 17 | 224 | 71 | 217 |
+| log10 failure per bit, 128 cells | -46.0 | -0.9 | -185.6 | -4.2 | -136.3 |
+
+These figures come from the model, from `make model-plots`, which runs the same `model` bench as CI at the five corners. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.4 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length. The remaining agreement error is mostly on reads of 0, where the column's VREFI follows the falling RBL down by 2 to 8 mV through the latch's input pair while the model holds VREFI at VREF.
+
+At 16 cells the read of 1 sets the margin at every corner, 233 to 244 mV, and the failure rate is below 1e-300 per bit. A taller column slows the read of 0, because RBL's capacitance grows with the cells while the sense instant stays put. At slow, the worst corner, the read of 0 falls below the read of 1 from 64 cells on, and at 128 cells only 17 mV are left, a failure rate of about 0.1 per bit. The macro's 16 cells therefore leave most of the read-0 swing unused, and a 128-cell column would need a later sense instant or a stronger read stack.
+
+![Predicted margin and failure rate against column height at slow](img/model_margin.png)
+
+![Read of the extracted column at slow, from the model bench](img/read_waveform.png)
+
+The read waveform is the `model` bench's column read at slow: row 5 rises at 6.2 ns, SAEG at 8.1 ns, and the sense instant is 20 ps before SAEG crosses VDD/2. RBL of a read of 0 is 119 mV there, 708 mV under VREFI. Q of the read of 1 stays high because the latch starts at 1 in that run. Both plots are drawn by `make model-plots` (`model/plot_margin.py`).
+
 ## Driving VREF
 
 VREF reaches the internal node VREFI through a 5 kOhm rppd resistor, and VREFI carries a MIM capacitor of about sixteen RBL capacitances, so VREFI floats during a decision and settles between reads. The kick of each read still moves VREFI, and a source of high impedance leaves part of it in place at the next read, with the sign of the last word. The `vref` bench drives VREF from a divider of kit rppd resistors off VDD, sized for VDD - 250 mV and a given Thevenin resistance, and reads an all-0 word, an all-1 word and the all-0 word again back to back.
@@ -87,4 +119,37 @@ The picture is drawn by `make layout-png`.
 
 ## BIST procedure
 
-The March C- BIST controller is not built yet. It stands in `signoff/pending` with its rows.
+`rtl/weyrbl_bist.sv` is a March C- controller that sits in front of the macro's port. While it is idle it passes the system's A, D, RE and WE to the macro unchanged. Its outputs go to the macro's input registers and it samples Q at the clock edge after each read, so it runs on the macro's CLK with SAE as in normal operation.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | The macro's CLK |
+| rst_n | input | Asynchronous reset, active low, clears every register and output |
+| start | input | A run starts on its rising edge while busy is low |
+| sys_a, sys_d, sys_re, sys_we | input | The system's own port, passed to the macro while the BIST is idle |
+| mem_q[15:0] | input | The macro's Q |
+| mem_a, mem_d, mem_re, mem_we | output | To the macro's A, D, RE and WE |
+| busy | output | High during a run, while the system port is blocked |
+| done | output | High from the end of a run until the next start or reset |
+| pass | output | With done, 1 if every read matched |
+| fail_addr[3:0], fail_bits[15:0] | output | Address of the first failing read, and the XOR of the read and expected words there |
+
+To test the macro, release the reset, keep SAE running and pulse start. A run takes 321 clock cycles, 16.1 us at 50 MHz: March C- {⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0)}, 160 operations, once with a solid background (0000 and FFFF) and once with a checkerboard (5555 and AAAA, alternating by address), and one cycle to compare the last read. When done rises, read pass, and if it is 0, fail_addr and fail_bits. A new start clears the result and runs again.
+
+The controller finds stuck-at and transition faults, idempotent and inversion coupling between neighbouring words in either address order, address decoder aliasing (such as A2 ignored, so that addresses 4 to 7 land on 0 to 3), and through the checkerboard background, shorts between neighbouring bits of a word. The cocotb bench in `tb/` runs it in Icarus against a cycle-level model of the array with the macro's read timing, once clean and once with each of those faults, and checks the operation sequence against March C-. A test in Icarus checks that no output is unknown after reset.
+
+| Figure | Value | Run |
+|---|---|---|
+| Failed cocotb tests | 0 of 13 | `bist` bench |
+| Unknown outputs after reset | 0 | `bist_reset` bench |
+| Cells after synthesis in sg13g2_stdcell | 301, 42 of them flip-flops | `bist_flow` bench |
+| Core area | 14,922 um2 at 36% utilisation | `bist_flow` bench |
+| Router violations | 0 | `bist_flow` bench |
+| Worst setup slack, 20 ns, 5% derate | 10.41 ns at slow, 11.36 ns at fast | `bist_flow` bench |
+| Worst hold slack, 5% derate | 0.41 ns at slow, 0.17 ns at fast | `bist_flow` bench |
+
+The flow (`flow/build_bist.py`) times the macro side with the timing of this datasheet: A, D, RE and WE must arrive 1.0 ns before CLK rises and hold 0.1 ns after it, and Q is taken as valid 8.0 ns after CLK rises and changing no earlier than 1.0 ns after it.
+
+![The routed BIST controller](img/weyrbl_bist.png)
+
+The picture is drawn by `flow/plot_layout.py` from the flow's GDS.

@@ -67,3 +67,15 @@ With the column extracted, reltol back at 1e-4 and the step held to 500 ps, the 
 ## Systematic offset in the first drawn sense amplifier
 
 The first sense amplifier layout that passed DRC and LVS added about 3 mV of systematic offset in its extraction against the schematic, read with a bisection bench of 16 steps outside signoff on the sense amplifier alone at typical. Its two halves were wired differently, so MIDP and MIDN, and SETB and RESETB, carried unequal coupling. The wiring was redrawn as an exact mirror image about the cell's centre, with the three crossings that cannot be mirrored each run between shield tracks, and the extraction's couplings of each pair now agree within 0.01 fF. The extracted offset then lay within 0.5 mV of zero at typical, at ss with 1.08 V and 105 C, and at ff with 1.32 V and -40 C, after a read of 0 and after a read of 1.
+
+## First model read of 0 was 36 mV fast at slow
+
+The first margin model started RBL's discharge at the instant RWL crossed VDD/2, with the cell's current taken against an ideal RWLB at ground. Against the extracted column it agreed within 3 mV on reads of 1 but reached the sense instant 36 mV lower on reads of 0 at slow, 20 mV at sf and 11 mV at the other corners. Plotted beside the column's RBL, the model ran ahead by about 0.1 ns from the start and its slope was 3% steeper all the way down. RWLB falls through its own driver after RWL rises, and the column's RWLB carries that driver's bounce, which the ideal ground left out. The model now takes the read current of one cell through the same kit cells that drive the column read, and starts the discharge at the instant from which the final read current would pass the charge that a cell on a held RBL passes after the row edge, both from block runs at the corner. The largest difference fell to 6 to 9 mV at slow, sf and typical.
+
+## Bitcell sweep lost its state at -40 C
+
+Once the row lines came from kit cells, the model's DC sweep of one bitcell set its stored value by a nodeset alone, and at sf and -40 C the operating point went through gmin stepping and settled with the cell flipped, which the deck's own check caught. The storage nodes are now held at their rails by sources for the sweep, which is where a static cell with no write sits.
+
+## Sensitivity runs that stepped nothing
+
+The first sensitivity deck skipped its threshold step on every device, so each device seemed to move the offset by nothing. It compared device names with `ne`, which ngspice's control language evaluates as numbers, so every name equalled the word 'nominal'. The deck now counts its passes and steps by number, and every device's sensitivity is printed with the trip point it came from.
