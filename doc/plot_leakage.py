@@ -92,10 +92,10 @@ def markdown_table(values, supplies):
     return "\n".join(lines)
 
 
-def plot(values, path):
+def plot(values, supplies, path):
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
     for corner, row in values.items():
-        axes.plot(list(row), list(row.values()), marker="o", markersize=3, label=corner)
+        axes.plot(list(row), list(row.values()), marker="o", markersize=3, label=f"{corner}, {supplies[corner]:.2f} V")
     axes.set_yscale("log")
     axes.set_xlim(-45, 110)
     axes.set_xlabel("Temperature (C)")
@@ -127,7 +127,7 @@ def main(argv=None):
 
     # print the table, then draw the plot
     print(table)
-    plot(values, args.image)
+    plot(values, supplies, args.image)
     print(f"plot_leakage: wrote {args.image}, {Path(args.image).stat().st_size // 1024} kB", file=sys.stderr)
     return 0
 

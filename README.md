@@ -82,11 +82,11 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
 | RWL rises at its driver | about 1.3 ns | read, typical, extracted column |
-| Q valid | about 4.5 ns (read access from RWL 3.20 ns) | read, typical, extracted column |
+| Q valid | 4.33 ns, 5.26 ns at slow (read access from RWL 3.20 ns, 3.47 ns at slow) | read, extracted column |
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
-The setup and hold times of the input registers have not been characterised yet. The registers sit one inverter behind the CLK pin, and the benches launch the inputs from standard-cell flip-flops on the same edge.
+A, D, RE and WE need at most 0.144 ns of setup (slow) and no hold time at any corner (-0.020 ns at fast), from `make setup-hold` on the schematic. The datasheet (`doc/datasheet.md`) gives every corner, the margin model, leakage against temperature and the BIST procedure.
 
 ## Using the project
 

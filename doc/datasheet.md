@@ -27,12 +27,18 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 
 ## Timing
 
-| Parameter | Value | Run |
-|---|---|---|
-| Clock period | 20 ns (50 MHz), 50% duty | all whole-array benches |
-| SAE after CLK rises | 3.0 ns | all whole-array benches |
-| Read access, RWL at its driver to Q | 3.20 ns at typical, 3.47 ns at slow, 3.11 ns at fast, 3.26 ns at sf, 3.14 ns at fs | `read`, extracted column, worst of row 5 and row 15 |
-| Input setup and hold | not characterised yet | |
+| Parameter | typical | slow | fast | sf | fs | Run |
+|---|---|---|---|---|---|---|
+| Clock period | 20 ns (50 MHz), 50% duty | | | | | all whole-array benches |
+| SAE after CLK rises | 3.0 ns | | | | | all whole-array benches |
+| Clock to Q, CLK at the pin to Q, VDD/2 | 4.33 ns | 5.26 ns | 4.05 ns | 4.55 ns | 4.03 ns | `read`, extracted column |
+| Read access, RWL at its driver to Q | 3.20 ns | 3.47 ns | 3.11 ns | 3.26 ns | 3.14 ns | `read`, extracted column |
+| Setup of A, D, RE, WE before CLK | 0.088 ns | 0.144 ns | 0.059 ns | 0.102 ns | 0.074 ns | `make setup-hold`, schematic |
+| Hold of A, D, RE, WE after CLK | -0.027 ns | -0.047 ns | -0.020 ns | -0.042 ns | -0.020 ns | `make setup-hold`, schematic |
+
+Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from `signoff sim signoff/weyrbl.toml read` at the five corners on the commit that added the measure. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
+
+Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
 
@@ -98,16 +104,19 @@ Each figure is the least sense window over the three reads and sixteen columns, 
 
 ## Hold leakage against temperature
 
-The hold current of the whole array, CLK low and half the cells at 0, divided by 256, from `signoff sim signoff/weyrbl.toml leakage`.
+The hold current of the whole array, CLK low and half the cells at 0, divided by 256, in nA per bit, from `make leakage-temp` (the `leakage` bench at each corner's own supply, extracted column).
 
-| Corner | Supply | -40 C | 25 C | 105 C | Netlist |
-|---|---|---|---|---|---|
-| fast | 1.32 V | | 0.93 nA | 15.1 nA | extracted column, CI run |
-| typical | 1.20 V | 0.022 nA | 0.10 nA | 2.4 nA | schematic, before the column was drawn |
-| fast | 1.32 V | | 0.86 nA | 14.0 nA | schematic, before the column was drawn |
-| sf | 1.08 V | 0.016 nA | | | schematic, before the column was drawn |
+| Corner | Supply | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C |
+|---|---|---|---|---|---|---|---|
+| typical | 1.20 V | 0.0227 | 0.0486 | 0.111 | 0.364 | 1.20 | 2.55 |
+| slow | 1.08 V | 0.00353 | 0.00547 | 0.00964 | 0.0304 | 0.119 | 0.296 |
+| fast | 1.32 V | 0.150 | 0.396 | 0.929 | 2.72 | 7.83 | 15.1 |
+| sf | 1.08 V | 0.0163 | 0.0489 | 0.129 | 0.439 | 1.42 | 3.01 |
+| fs | 1.32 V | 0.0558 | 0.109 | 0.221 | 0.639 | 1.89 | 3.90 |
 
-The crossings add the schematic's figures at other points, from 0.0035 nA at slow and -40 C to 12.0 nA at fast, 1.08 V and 105 C (`doc/crossings.md`). The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C, and its stretch row is 20 nA per bit at 105 C. The extracted column and the larger RWL drivers raise the fast figures by about 8%.
+![Hold leakage per bit against temperature](img/leakage_temp.png)
+
+The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA), and its stretch row 20 nA per bit at 105 C (15.1 nA). Above 25 C the figure exceeds 1.5 nA at fast from about 40 C, at fs from about 70 C and at typical and sf from about 90 C, which the specification allows, since its row sits at 25 C. The leakage doubles about every 20 C at fast and every 18 C at typical. The crossings add other points, up to 12.0 nA at fast, 1.08 V and 105 C on the schematic (`doc/crossings.md`). The plot is drawn by `doc/plot_leakage.py`. In that run `signoff sim` ends non-zero, because the sweep holds the 25 C row to every temperature, and the target goes on to the plot, which fails on any point without a figure.
 
 ## Area
 
