@@ -40,7 +40,11 @@ def combined_sigma(sensitivity, device_sigma):
 
 
 def noise_sigma(frequency, density, integration_time):
-    """Input noise of an integrate-and-decide stage: sqrt(integral S(f) sinc^2(f T) df)."""
+    """Input noise of an integrate-and-decide stage: sqrt(integral S(f) sinc^2(f T) df).
+
+    The density comes from .noise with the latch frozen in its integration phase, since ngspice
+    has no periodic noise analysis, so the result is an estimate.
+    """
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if len(frequency) < 2 or not np.all(np.isfinite(density)) or np.any(density <= 0):
@@ -265,7 +269,7 @@ def figures(result):
         "read_sigma_pct": 100 * result["read_sigma"],
         "offset_sigma_mv": 1e3 * result["offset_sigma"],
         "offset_systematic_mv": 1e3 * max(abs(value) for value in result["offset_systematic"].values()),
-        "noise_mv": 1e3 * result["noise"],
+        "noise_estimate_mv": 1e3 * result["noise"],
         "reference_error_mv": 1e3 * result["reference_error"],
     }
     for height in PRINTED_HEIGHTS:

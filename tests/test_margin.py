@@ -58,6 +58,18 @@ def test_bitline_known_answer():
     assert level == pytest.approx(VDD - 20e-6 * 2e-9 / 40e-15, abs=1e-6)
 
 
+def test_stack_delay_shortens_discharge():
+    print("the read stack turns on after the row edge, so the discharge is shorter by its delay")
+    data = flat_blocks()
+    data["stack_delay"] = 0.5e-9
+    blocks = margin.Blocks.from_dict(data)
+    assert blocks.sense_interval() == pytest.approx(1.5e-9)
+    assert margin.bitline_at_sense(blocks, 0, 0, 16) == pytest.approx(VDD - 20e-6 * 1.5e-9 / 40e-15, abs=1e-6)
+    data["stack_delay"] = 2.5e-9
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+
+
 def test_bitline_height_scales_capacitance():
     print("each extra cell adds the per-cell share of the drawn column")
     blocks = margin.Blocks.from_dict(flat_blocks())
