@@ -139,8 +139,10 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        of 5.0 um. The drawn column keeps its pair, so the column read does not move, while the
        model's sense amplifier runs on the schematic.
      - The project's row ``model_offset_sigma`` (at most 10 mV, as the offset row) at every
-       corner. With the fault the model's offset sigma at typical rose from 4.9 to 12.9 mV and
-       its systematic offset fell from 27 to 4 mV, and the agreement stayed at 8.9 mV.
+       corner, on the ``model_offset`` bench, which runs the model's offset spread alone in about
+       20 s a corner. With the fault the whole model at typical gave an offset sigma of 12.9 mV
+       in place of 4.9 mV and a systematic offset of 4 mV in place of 27 mV, and the agreement
+       stayed at 8.9 mV. In CI the fault gave 12.6 to 13.5 mV at the five corners.
    * - R13
      - A mismatch spread can't be measured inside the model's command, which is one sample.
      - major

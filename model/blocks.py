@@ -256,11 +256,26 @@ def column_read(folder, env):
     return {"column": reads}
 
 
-def main():
+def offset_spread(folder, env, netlist_text, coefficients):
+    """The model's offset spread alone, the shortest run that a slip in the sense amplifier moves."""
+    terms = sense_offset(folder, env, netlist_text, coefficients)
+    sigma = margin.combined_sigma(terms["offset_sensitivity"], terms["offset_device_sigma"])
+    for device, sensitivity in terms["offset_sensitivity"].items():
+        print(f"model: {device} moves the offset by {sensitivity:+.3f} of its threshold, "
+              f"sigma {1e3 * terms['offset_device_sigma'][device]:.2f} mV")
+    print(f"offset_sigma_mv = {1e3 * sigma:.6g}")
+
+
+def main(arguments):
+    if arguments not in ([], ["offset"]):
+        raise BlockRunError("usage: blocks.py [offset]")
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     coefficients = kit_mismatch(env["SIGNOFF_HEADER"])
+    if arguments == ["offset"]:
+        offset_spread(folder, env, netlist_text, coefficients)
+        return
 
     blocks = {"corner": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
               "vref": float(env["SIGNOFF_VDD"]) - 0.25, "threshold_mismatch": coefficients}
@@ -282,7 +297,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BlockRunError, margin.BlockResultError, OSError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)

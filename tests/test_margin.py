@@ -232,3 +232,9 @@ def test_stepped_subcircuit():
     assert block_runs.device_size(devices[0]) == (pytest.approx(5e-6), pytest.approx(0.4e-6))
     with pytest.raises(block_runs.BlockRunError):
         block_runs.stepped_subcircuit(text, "weyrbl_none", {"MIDP"})
+
+
+def test_block_runs_refuse_unknown_mode():
+    print("the command takes no argument or 'offset', and refuses anything else")
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.main(["margin"])

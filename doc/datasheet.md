@@ -48,7 +48,7 @@ Setup and hold are taken between the 50% points of the data and of CLK at the pi
 | Sense window with VREF from a 10 kOhm divider | 230 mV at fast to 243 mV at sf | at least 150 mV (the project's row) | `vref`, extracted column |
 | Bitline shift between all-0 and all-1 unselected rows | 0.020 mV at fast, 1.31 mV at slow, 0.17 mV at typical | at most 15 mV at fast | `read`, extracted column |
 | Sense amplifier offset sigma, 30 samples | 5.26 to 6.40 mV over the five corners | at most 10 mV | `offset`, schematic |
-| Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model`, schematic sense amplifier |
+| Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model_offset`, schematic sense amplifier |
 | Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +28 mV over the five corners | none | `offset`, schematic |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm`, schematic |
 | Read energy per word | 3.92 pJ at typical | at most 4 pJ | `energy`, extracted column |
