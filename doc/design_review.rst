@@ -151,7 +151,7 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        device's gate by 10 mV in nominal runs of the sense amplifier (eleven devices of the
        latch, trip point by bisection) and of the read path (three devices, read current).
        The offset sigma is the root sum of squares of sensitivity times spread.
-     - ``model`` bench at every corner: 4.5 to 5.5 mV against 5.3 to 6.4 mV from the 30
+     - ``model`` bench at every corner: 4.5 to 5.5 mV against 5.3 to 6.5 mV from the 30
        samples of the ``offset`` row, which also carry the current-factor and size mismatch
        that the threshold steps leave out. The datasheet gives both.
    * - R14

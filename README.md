@@ -23,7 +23,7 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit ac44b83 with an empty HOME. signoff's kind "models" prints "met on the schematic" for every figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The last row's title said schematic in that run and has since been corrected. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy and hold leakage therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM and the offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The rows that are not measured belong to the BIST controller and the margin model, which are not built yet and stand in `signoff/pending`.
+The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit ad335c0 with an empty HOME. The macro's configuration ended SIGNOFF PASS, and the column's SIGNOFF OPEN on the one row that stands in `signoff/pending` with a reason that starts with 'tool:'. signoff's kind "models" prints "met on the schematic" for every simulated figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM, the offset and the model's offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, and the model rows from `model/margin.py` on block runs at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,22 +32,25 @@ The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/w
 | Read access, RWL to latched data (extracted) | at most 6 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic |
 | Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 258.52 | mV | slow | 258.52 | 267.46 | met on the schematic |
 | Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.019904 | mV | fast | 0.019904 | 0.019904 | met on the schematic |
-| BIST routed in sg13g2_stdcell, router violations | at most 0 |  |  |  |  |  | not measured |
-| BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| BIST clock period that the slack rows are timed at | at most 20 |  | ns |  |  |  | not measured |
-| On-chip variation derate that the slack rows are timed with | at least 5 |  | % |  |  |  | not measured |
-| March BIST against the cycle-level array stub, failed tests | at most 0 |  |  |  |  |  | not measured |
-| BIST reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Read-margin model against the extracted column at the sense instant | at most 20 |  | mV |  |  |  | not measured |
+| BIST routed in sg13g2_stdcell, router violations | at most 0 | 0 |  | typical | 0 | 0 | met |
+| BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 | 10.412 | ns | typical | 10.412 | 10.412 | met |
+| BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1727 | ns | typical | 0.1727 | 0.1727 | met |
+| BIST clock period that the slack rows are timed at | at most 20 | 20 | ns | typical | 20 | 20 | met |
+| On-chip variation derate that the slack rows are timed with | at least 5 | 5 | % | typical | 5 | 5 | met |
+| March BIST against the cycle-level array stub, failed tests | at most 0 | 0 |  | typical | 0 | 0 | met |
+| BIST reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Read-margin model against the extracted column at the sense instant | at most 20 | 10.56 | mV | fs | 6.1414 | 10.56 | met on the schematic |
 | Read energy per 16-bit word at typical (schematic) | at most 4 | 3.9211 | pJ | typical | 3.9211 | 3.9211 | met on the schematic |
 | Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.92894 | nA | fast temp=25 | 0.92894 | 0.92894 | met on the schematic |
 | Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
-| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4043 | mV | fast, sigma of 30 samples | 5.2635 | 6.4043 | met on the schematic |
+| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4581 | mV | fast, sigma of 30 samples | 5.3104 | 6.4581 | met on the schematic |
 | Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic (stretch) |
 | Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 15.146 | nA | fast | 15.146 | 15.146 | met on the schematic (stretch) |
 | A written pattern and its inverse read back at fast, 1.08 V and 105 C, bit errors | at most 0 | 0 |  | fast vdd=1.08 | 0 | 0 | met on the schematic |
 | Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 230.22 | mV | fast | 230.22 | 242.96 | met on the schematic |
+| Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities (model) | at most 10 | 5.4663 | mV | fast | 4.4981 | 5.4663 | met on the schematic |
+
+The three planted faults were caught in the same run: `bitcell_pullup_gate` by the hold SNM row (108.5 mV at slow and -40 C), `sense_pair_width` by the model's offset row (12.6 to 13.5 mV at every corner), and `bist_march_order` by the BIST bench (13 failed tests). The layout fault `column_precharge_via` failed the column's LVS.
 
 The column's own configuration judges the drawn column alone: zero DRC errors in the kit's main and extra rules, an LVS match, and the extracted column read at the fast corner and 105 C.
 
@@ -112,7 +115,7 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-On 8 cores that CI run took 3125 s (52 minutes) of wall time, while a two-process VREF sweep ran beside it on the same machine. Its longest simulation, the checkerboard at typical, took 51.2 CPU minutes, past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.7 times the run time of the schematic checkerboard at reltol 1e-3.
+On 8 cores that CI run took 3378 s (56 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim. Its longest simulation, the checkerboard at typical, took 53.9 CPU minutes, past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.7 times the run time of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time; the planted faults then take about a minute.
 
 ## Layout of the repository
 

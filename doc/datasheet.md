@@ -47,7 +47,7 @@ Setup and hold are taken between the 50% points of the data and of CLK at the pi
 | Sense window, least of the eight reads | 264 mV at typical, 259 mV at slow, 268 mV at fast, 263 mV at sf, 266 mV at fs | at least 150 mV | `read`, extracted column |
 | Sense window with VREF from a 10 kOhm divider | 230 mV at fast to 243 mV at sf | at least 150 mV (the project's row) | `vref`, extracted column |
 | Bitline shift between all-0 and all-1 unselected rows | 0.020 mV at fast, 1.31 mV at slow, 0.17 mV at typical | at most 15 mV at fast | `read`, extracted column |
-| Sense amplifier offset sigma, 30 samples | 5.26 to 6.40 mV over the five corners | at most 10 mV | `offset`, schematic |
+| Sense amplifier offset sigma, 30 samples | 5.31 to 6.46 mV over the five corners | at most 10 mV | `offset`, schematic |
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model_offset`, schematic sense amplifier |
 | Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +28 mV over the five corners | none | `offset`, schematic |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm`, schematic |
@@ -80,7 +80,7 @@ Every parameter comes from block runs that the `model` bench makes at the corner
 | Margin, 128 cells (mV) | 220 | 17 | 224 | 71 | 217 |
 | log10 failure per bit, 128 cells | -46.0 | -0.9 | -185.6 | -4.2 | -136.3 |
 
-These figures come from the model, from `make model-plots`, which runs the same `model` bench as CI at the five corners. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.4 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length. The remaining agreement error is mostly on reads of 0, where the column's VREFI follows the falling RBL down by 2 to 8 mV through the latch's input pair while the model holds VREFI at VREF.
+These figures come from the model, from `make model-plots`, which runs the same `model` bench as CI at the five corners. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length. The remaining agreement error is mostly on reads of 0, where the column's VREFI follows the falling RBL down by 2 to 8 mV through the latch's input pair while the model holds VREFI at VREF.
 
 At 16 cells the read of 1 sets the margin at every corner, 233 to 244 mV, and the failure rate is below 1e-300 per bit. A taller column slows the read of 0, because RBL's capacitance grows with the cells while the sense instant stays put. At slow, the worst corner, the read of 0 falls below the read of 1 from 64 cells on, and at 128 cells only 17 mV are left, a failure rate of about 0.1 per bit. The macro's 16 cells therefore leave most of the read-0 swing unused, and a 128-cell column would need a later sense instant or a stronger read stack.
 
@@ -121,7 +121,7 @@ The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA), an
 
 ## Area
 
-The drawn column is 9.0 um wide and 69.07 um tall, 621.6 um2, which is 38.9 um2 for each of its sixteen bits (`signoff run signoff/weyrbl_column.toml`, figure `weyrbl_column.area_um2`). The sense amplifier sets the width, and the bitcell alone is 4.44 um by 2.73 um. Sixteen columns side by side make a 144 um by 69 um core. The control, decoder, write drivers and VREF network are not drawn, so the macro's area is not known yet.
+The drawn column is 9.0 um wide and 69.07 um tall, 621.6 um2, which is 38.9 um2 for each of its sixteen bits (`signoff run signoff/weyrbl_column.toml`, figure `weyrbl_column.area_um2`). The sense amplifier sets the width, and the bitcell alone is 4.44 um by 2.73 um. Sixteen columns side by side make a 144 um by 69 um core. The control, decoder, write drivers and VREF network are not drawn, so the macro's area is not known yet. The BIST controller, routed on its own in sg13g2_stdcell, takes a core of 14,922 um2 (`bist_flow` bench), about 1.5 times the 16 columns.
 
 ![The drawn read column](img/weyrbl_column.png)
 
