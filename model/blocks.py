@@ -76,15 +76,17 @@ def stepped_subcircuit(netlist_text, name, nets):
     return "\n".join(lines) + "\n", stepped
 
 
-def write_deck(source, folder, env, replacements=()):
-    text = source.read_text()
+def write_deck(source, folder, env, replacements=(), text=None, name=None):
+    """Write a deck into the run folder with signoff's header and netlist, from a file or a text."""
+    text = source.read_text() if text is None else text
+    name = source.name if name is None else name
     text = text.replace(".include header.spice", f".include {env['SIGNOFF_HEADER']}")
     text = text.replace(".include cells.spice", f".include {env['SIGNOFF_NETLIST']}")
     for old, new in replacements:
         if old not in text:
-            raise BlockRunError(f"model: {source.name} has no {old!r}")
+            raise BlockRunError(f"model: {name} has no {old!r}")
         text = text.replace(old, new)
-    deck = folder / source.name
+    deck = folder / name
     deck.write_text(text)
     return deck
 
@@ -220,20 +222,15 @@ def sense_noise(folder, env):
 
 def systematic_offset(folder, env):
     """Offset of the nominal sense amplifier beside the other columns, for both of their data."""
+    source = OFFSET_DECK.read_text()
+    source = re.sub(r"^\.include \.\./cells/.*$", "", source, flags=re.M)
+    source = source.replace(".include stimulus/", f".include {OFFSET_DECK.parent}/stimulus/")
+    source = source.replace("* weyrbl sense amplifier offset\n",
+                            "* weyrbl sense amplifier offset\n.include header.spice\n.include cells.spice\n", 1)
     offsets = {}
     for others in (0, 1):
-        source = OFFSET_DECK.read_text()
-        source = re.sub(r"^\.include \.\./cells/.*$", "", source, flags=re.M)
-        source = source.replace(".include stimulus/", f".include {OFFSET_DECK.parent}/stimulus/")
-        if ".param others=1" not in source:
-            raise BlockRunError("model: the offset deck sets no others parameter")
-        source = source.replace(".param others=1", f".param others={others}")
-        source = source.replace("* weyrbl sense amplifier offset\n",
-                                "* weyrbl sense amplifier offset\n.include header.spice\n.include cells.spice\n", 1)
-        template = folder / f"offset_others{others}.template"
-        template.write_text(source)
-        deck = write_deck(template, folder, env)
-        deck = deck.rename(folder / f"offset_others{others}.sp")
+        deck = write_deck(OFFSET_DECK, folder, env, [(".param others=1", f".param others={others}")],
+                          text=source, name=f"offset_others{others}.sp")
         text = run_deck(deck)
         found = re.findall(r"^offset_mv\s*=\s*(\S+)", text, re.M)
         if len(found) != 1:
