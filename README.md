@@ -23,7 +23,7 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit ad335c0 with an empty HOME. The macro's configuration ended SIGNOFF PASS, and the column's SIGNOFF OPEN on the one row that stands in `signoff/pending` with a reason that starts with 'tool:'. signoff's kind "models" prints "met on the schematic" for every simulated figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM, the offset and the model's offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, and the model rows from `model/margin.py` on block runs at each corner.
+The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit c7799ea with an empty HOME (the run of ad335c0 before it gave the same tables). The macro's configuration ended SIGNOFF PASS, and the column's SIGNOFF OPEN on the one row that stands in `signoff/pending` with a reason that starts with 'tool:'. signoff's kind "models" prints "met on the schematic" for every simulated figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM, the offset and the model's offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, and the model rows from `model/margin.py` on block runs at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-On 8 cores that CI run took 3378 s (56 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim. Its longest simulation, the checkerboard at typical, took 53.9 CPU minutes, past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.7 times the run time of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time; the planted faults then take about a minute.
+On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim, and the run of ad335c0 on the same machine took 3378 s. Its longest simulation, the checkerboard at typical, took 44.6 CPU minutes (53.9 in the earlier run), past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.5 times the run time of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time, and the planted faults then take about a minute.
 
 ## Layout of the repository
 

@@ -62,7 +62,7 @@ The first CI run on the extracted column gave a sense window of 95 mV at the slo
 
 ## Checkerboard past its CPU budget
 
-With the column extracted, reltol back at 1e-4 and the step held to 500 ps, the checkerboard at typical took 51.2 CPU minutes in CI, where the plan budgets 20 and the schematic checkerboard at reltol 1e-3 had taken 18.9. It stays within its bench's limit of 80 minutes, and CI took 52 minutes of wall time on 8 cores, inside the 60-minute bound but past the 30-minute aim. No cheaper setting has been found that also runs every corner to the end. With the model, the BIST and the flow added, the CI run of ad335c0 took 53.9 CPU minutes for the checkerboard and 56 minutes of wall time, which the checkerboard still sets, since every other run fits beside it on the remaining seven cores.
+With the column extracted, reltol back at 1e-4 and the step held to 500 ps, the checkerboard at typical took 51.2 CPU minutes in CI, where the plan budgets 20 and the schematic checkerboard at reltol 1e-3 had taken 18.9. It stays within its bench's limit of 80 minutes, and CI took 52 minutes of wall time on 8 cores, inside the 60-minute bound but past the 30-minute aim. No cheaper setting has been found that also runs every corner to the end. With the model, the BIST and the flow added, the CI runs of ad335c0 and c7799ea took 53.9 and 44.6 CPU minutes for the checkerboard and 56 and 48 minutes of wall time, which the checkerboard still sets, since every other run fits beside it on the remaining seven cores.
 
 ## Systematic offset in the first drawn sense amplifier
 
