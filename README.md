@@ -115,7 +115,7 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim, and the run of ad335c0 on the same machine took 3378 s. Its longest simulation, the checkerboard at typical, took 44.6 CPU minutes (53.9 in the earlier run), past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost about 2.5 times the run time of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time, and the planted faults then take about a minute.
+On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim, and the run of ad335c0 on the same machine took 3378 s. Its longest simulation, the checkerboard at typical, took 44.6 CPU minutes (53.9 in the earlier run), past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost 2.4 to 2.9 times the 18.9 CPU minutes of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time, and the planted faults then take about a minute.
 
 ## Layout of the repository
 
