@@ -49,21 +49,28 @@ foreach stored 0 1
     tran 10p 12n 0 50p
     rusage time
 
-    * stop unless the stored state took, since an .ic on a missing node is only a warning
-    meas tran level find v(xdut.xcell5.q) at=1n
-    if abs(level - $stored*vsup) gt 0.2*vsup
-      echo "column bench: the selected cell is not at its stored level"
-      quit 1
-    end
-    foreach node xdut.xcell0.q xdut.xcell15.q
-      meas tran level find v($node) at=1n
-      if abs(level - $unselected*vsup) gt 0.2*vsup
-        echo "column bench: $node is not at its stored level"
-        quit 1
-      end
-    end
+    * levels that .ic set in this run
+    let stored_level = vsup*$stored
+    let unselected_level = vsup*$unselected
+  end
+end
 
-    * check that the read returned the stored bit
+* nodes that .ic sets, for the shared check
+set ic_bench = column
+set ic_plots = ( tran1 tran2 tran3 tran4 )
+set ic_time = 1n
+set ic_nodes = ( xdut.xcell5.q xdut.xcell0.q xdut.xcell15.q )
+set ic_levels = ( stored_level unselected_level unselected_level )
+.endc
+.include ic_check.inc
+.control
+
+* check that each read returned the stored bit
+foreach stored 0 1
+  foreach unselected 0 1
+    let index = 2*$stored + $unselected + 1
+    set run = "$&index"
+    setplot tran$run
     meas tran q_read find v(q) at=11.5n
     if abs(q_read - $stored*vsup) gt 0.2*vsup
       echo "column bench: read $stored with unselected $unselected returned the wrong bit"

@@ -38,21 +38,15 @@ save i(vdd) v(xarr.xcol0.xcell0_q) v(xarr.xcol15.xcell15_q) v(xarr.xcol8.xcell6_
 tran 2n 1u 0 50n
 rusage time
 
-* stop unless the checkerboard took, since an .ic on a missing node is only a warning
-foreach node xarr.xcol0.xcell0_q xarr.xcol15.xcell15_q xarr.xcol8.xcell6_q
-  meas tran level find v($node) at=10n
-  if level gt 0.2*vsup
-    echo "leakage bench: $node is not at its stored level"
-    quit 1
-  end
-end
-foreach node xarr.xcol1.xcell0_q xarr.xcol15.xcell0_q xarr.xcol8.xcell7_q
-  meas tran level find v($node) at=10n
-  if level lt 0.8*vsup
-    echo "leakage bench: $node is not at its stored level"
-    quit 1
-  end
-end
+* nodes that .ic sets, for the shared check
+set ic_bench = leakage
+set ic_plots = ( tran1 )
+set ic_time = 10n
+set ic_nodes = ( xarr.xcol0.xcell0_q xarr.xcol15.xcell15_q xarr.xcol8.xcell6_q xarr.xcol1.xcell0_q xarr.xcol15.xcell0_q xarr.xcol8.xcell7_q )
+set ic_levels = ( 0 0 0 vsup vsup vsup )
+.endc
+.include ic_check.inc
+.control
 
 * settled current over the last two windows
 meas tran current_early avg i(vdd) from=0.6u to=0.8u

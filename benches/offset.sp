@@ -100,24 +100,6 @@ while $step lt 11
   alter vstart dc = $&level
   tran 15p 3.6n
 
-  * stop unless the set state took, since an .ic on a missing node is only a warning
-  if $step eq 0
-    foreach node xcell0.q xcell2.q xcell14.q xdut.qi xother1.qi xother15.qi
-      meas tran level find v($node) at=0.2n
-      if level gt 0.2*vsup
-        echo "offset bench: $node is not at its set level"
-        quit 1
-      end
-    end
-    foreach node xcell1.q xcell3.q xcell15.q xdut.qbi xother1.qbi xother15.qbi
-      meas tran level find v($node) at=0.2n
-      if level lt 0.8*vsup
-        echo "offset bench: $node is not at its set level"
-        quit 1
-      end
-    end
-  end
-
   meas tran q_middle find v(q) at=3.5n
   if q_middle gt 0.5*vsup
     set high = "$middle"
@@ -129,6 +111,16 @@ while $step lt 11
   echo "trial $step of 11, difference $middle V, offset between $low and $high V"
 end
 rusage time
+
+* nodes that .ic sets, for the shared check on the first trial
+set ic_bench = offset
+set ic_plots = ( tran1 )
+set ic_time = 0.2n
+set ic_nodes = ( xcell0.q xcell2.q xcell14.q xdut.qi xother1.qi xother15.qi xcell1.q xcell3.q xcell15.q xdut.qbi xother1.qbi xother15.qbi )
+set ic_levels = ( 0 0 0 0 0 0 vsup vsup vsup vsup vsup vsup )
+.endc
+.include ic_check.inc
+.control
 
 * check that the search never left either end of its range
 if $low eq -0.12

@@ -3,11 +3,12 @@
 .csparam vhalf={vdd/2}
 .csparam vsaeg={0.1*vdd}
 .param clock_on=1
+.param vref_below_vdd_mv=250
 .include array_harness.inc
 .include stimulus/read.ic
 
-* reference from a stiff 50 Ohm source
-vref vref_source 0 {vdd-0.25}
+* reference from a stiff 50 Ohm source, vref_below_vdd_mv under VDD
+vref vref_source 0 {vdd - vref_below_vdd_mv/1000}
 rref vref_source vref 50
 
 * read row 5, then row 15, the row farthest from the sense amplifiers, from the second clock edge on
@@ -57,34 +58,34 @@ foreach stored 0 1
     tran 20p 56n 0 100p
     rusage time
 
-    * stop unless the stored state took, since an .ic on a missing node is only a warning
-    let expected = vsup*$stored
-    foreach node xarr.xcol0.xcell5_q xarr.xcol1.xcell5_q xarr.xcol2.xcell5_q xarr.xcol3.xcell5_q xarr.xcol4.xcell5_q xarr.xcol5.xcell5_q xarr.xcol6.xcell5_q xarr.xcol7.xcell5_q xarr.xcol8.xcell5_q xarr.xcol9.xcell5_q xarr.xcol10.xcell5_q xarr.xcol11.xcell5_q xarr.xcol12.xcell5_q xarr.xcol13.xcell5_q xarr.xcol14.xcell5_q xarr.xcol15.xcell5_q
-      meas tran level find v($node) at=1n
-      if abs(level - expected) gt 0.2*vsup
-        echo "read bench: $node is not at its stored level"
-        quit 1
-      end
-    end
-    let expected = vsup*(1 - $stored)
-    foreach node xarr.xcol0.xcell15_q xarr.xcol1.xcell15_q xarr.xcol2.xcell15_q xarr.xcol3.xcell15_q xarr.xcol4.xcell15_q xarr.xcol5.xcell15_q xarr.xcol6.xcell15_q xarr.xcol7.xcell15_q xarr.xcol8.xcell15_q xarr.xcol9.xcell15_q xarr.xcol10.xcell15_q xarr.xcol11.xcell15_q xarr.xcol12.xcell15_q xarr.xcol13.xcell15_q xarr.xcol14.xcell15_q xarr.xcol15.xcell15_q xarr.xcol0.xsense_qi xarr.xcol15.xsense_qi
-      meas tran level find v($node) at=1n
-      if abs(level - expected) gt 0.2*vsup
-        echo "read bench: $node is not at its set level"
-        quit 1
-      end
-    end
-    let expected = vsup*$unselected
-    foreach node xarr.xcol0.xcell0_q xarr.xcol7.xcell10_q xarr.xcol15.xcell3_q
-      meas tran level find v($node) at=1n
-      if abs(level - expected) gt 0.2*vsup
-        echo "read bench: $node is not at its stored level"
-        quit 1
-      end
-    end
+    * levels that .ic set in this run
+    let stored_level = vsup*$stored
+    let inverse_level = vsup*(1 - $stored)
+    let unselected_level = vsup*$unselected
   end
 end
 
+* nodes that .ic sets, for the shared check
+set ic_bench = read
+set ic_plots = ( tran1 tran2 tran3 tran4 )
+set ic_time = 1n
+set ic_nodes = ( )
+set ic_levels = ( )
+foreach node xarr.xcol0.xcell5_q xarr.xcol1.xcell5_q xarr.xcol2.xcell5_q xarr.xcol3.xcell5_q xarr.xcol4.xcell5_q xarr.xcol5.xcell5_q xarr.xcol6.xcell5_q xarr.xcol7.xcell5_q xarr.xcol8.xcell5_q xarr.xcol9.xcell5_q xarr.xcol10.xcell5_q xarr.xcol11.xcell5_q xarr.xcol12.xcell5_q xarr.xcol13.xcell5_q xarr.xcol14.xcell5_q xarr.xcol15.xcell5_q
+  set ic_nodes = ( $ic_nodes $node )
+  set ic_levels = ( $ic_levels stored_level )
+end
+foreach node xarr.xcol0.xcell15_q xarr.xcol1.xcell15_q xarr.xcol2.xcell15_q xarr.xcol3.xcell15_q xarr.xcol4.xcell15_q xarr.xcol5.xcell15_q xarr.xcol6.xcell15_q xarr.xcol7.xcell15_q xarr.xcol8.xcell15_q xarr.xcol9.xcell15_q xarr.xcol10.xcell15_q xarr.xcol11.xcell15_q xarr.xcol12.xcell15_q xarr.xcol13.xcell15_q xarr.xcol14.xcell15_q xarr.xcol15.xcell15_q xarr.xcol0.xsense_qi xarr.xcol15.xsense_qi
+  set ic_nodes = ( $ic_nodes $node )
+  set ic_levels = ( $ic_levels inverse_level )
+end
+foreach node xarr.xcol0.xcell0_q xarr.xcol7.xcell10_q xarr.xcol15.xcell3_q
+  set ic_nodes = ( $ic_nodes $node )
+  set ic_levels = ( $ic_levels unselected_level )
+end
+.endc
+.include ic_check.inc
+.control
 * worst figures over the four runs, and the worst of each row
 * Read 1 is row 5 and read 2 is row 15. The running figures are control variables, because
 * vectors do not outlive a change of plot.

@@ -45,21 +45,15 @@ save v(vref) v(xarr.saeg) v(xarr.vrefi)
 tran 20p 85n 0 100p
 rusage time
 
-* stop unless the stored rows took, since an .ic on a missing node is only a warning
-foreach node xarr.xcol0.xcell3_q xarr.xcol8.xcell3_q xarr.xcol15.xcell3_q
-  meas tran level find v($node) at=1n
-  if level gt 0.2*vsup
-    echo "vref bench: $node is not at its stored level"
-    quit 1
-  end
-end
-foreach node xarr.xcol0.xcell12_q xarr.xcol8.xcell12_q xarr.xcol15.xcell12_q
-  meas tran level find v($node) at=1n
-  if level lt 0.8*vsup
-    echo "vref bench: $node is not at its stored level"
-    quit 1
-  end
-end
+* nodes that .ic sets, for the shared check
+set ic_bench = vref
+set ic_plots = ( tran1 )
+set ic_time = 1n
+set ic_nodes = ( xarr.xcol0.xcell3_q xarr.xcol8.xcell3_q xarr.xcol15.xcell3_q xarr.xcol0.xcell12_q xarr.xcol8.xcell12_q xarr.xcol15.xcell12_q )
+set ic_levels = ( 0 0 0 vsup vsup vsup )
+.endc
+.include ic_check.inc
+.control
 
 * the divider's own level, settled before the first read
 meas tran vref_level find v(vref) at=20n
