@@ -1,7 +1,7 @@
 * weyrbl read energy per word
 .csparam vhalf={vdd/2}
 .param clock_on=1
-.include array_harness.inc
+.include energy_harness.inc
 .include stimulus/energy.ic
 
 * reference from a stiff 50 Ohm source
@@ -34,26 +34,20 @@ vnext_d15 next_d15 0 0
 
 .control
 set num_threads=1
-let vsup = @vdd[dc]
-save i(vdd) v(vdd) v(q0) v(q15) v(xarr.xcol0.xcell3_q) v(xarr.xcol8.xcell3_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xcell12_q) v(xarr.xcol8.xcell12_q) v(xarr.xcol15.xcell12_q) v(xarr.xcol0.xcell0_q) v(xarr.xcol1.xcell0_q)
+let vsup = @vcolumns[dc]
+save i(vcontrol) i(vdecoder) i(vdrivers) i(vcolumns) i(vref) v(vdd_columns) v(vref_source) v(q0) v(q15) v(xarr.xcol0.xcell3_q) v(xarr.xcol8.xcell3_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xcell12_q) v(xarr.xcol8.xcell12_q) v(xarr.xcol15.xcell12_q) v(xarr.xcol0.xcell0_q) v(xarr.xcol1.xcell0_q)
 tran 20p 85n 0 50p
 rusage time
 
-* stop unless the stored rows took, since an .ic on a missing node is only a warning
-foreach node xarr.xcol0.xcell3_q xarr.xcol8.xcell3_q xarr.xcol15.xcell3_q xarr.xcol0.xcell0_q
-  meas tran level find v($node) at=1n
-  if level gt 0.2*vsup
-    echo "energy bench: $node is not at its stored level"
-    quit 1
-  end
-end
-foreach node xarr.xcol0.xcell12_q xarr.xcol8.xcell12_q xarr.xcol15.xcell12_q xarr.xcol1.xcell0_q
-  meas tran level find v($node) at=1n
-  if level lt 0.8*vsup
-    echo "energy bench: $node is not at its stored level"
-    quit 1
-  end
-end
+* nodes that .ic sets, for the shared check
+set ic_bench = energy
+set ic_plots = ( tran1 )
+set ic_time = 1n
+set ic_nodes = ( xarr.xcol0.xcell3_q xarr.xcol8.xcell3_q xarr.xcol15.xcell3_q xarr.xcol0.xcell0_q xarr.xcol0.xcell12_q xarr.xcol8.xcell12_q xarr.xcol15.xcell12_q xarr.xcol1.xcell0_q )
+set ic_levels = ( 0 0 0 0 vsup vsup vsup vsup )
+.endc
+.include ic_check.inc
+.control
 
 * check that both reads toggled Q
 * A measure that finds no edge voids the run, so a read that fails gives no figure.
@@ -62,17 +56,41 @@ meas tran fall_q0 when v(q0)=$&vhalf fall=1 from=65n to=85n
 meas tran rise_q15 when v(q15)=$&vhalf rise=1 from=45n to=65n
 meas tran fall_q15 when v(q15)=$&vhalf fall=1 from=65n to=85n
 
-* supply charge over each read cycle
-meas tran charge_read_one integ i(vdd) from=45n to=65n
-meas tran charge_read_zero integ i(vdd) from=65n to=85n
-meas tran supply avg v(vdd) from=45n to=85n
-let energy_one = -charge_read_one*supply*1e12
-let energy_zero = -charge_read_zero*supply*1e12
+* VDD charge of each block over both read cycles
+* The row counts VDD alone. VREFI draws from the VREF source, so its figure stands apart.
+* A block whose measure fails keeps the 1e30 placeholder and stops the run.
+meas tran supply avg v(vdd_columns) from=45n to=85n
+meas tran reference_level avg v(vref_source) from=45n to=85n
+foreach source vcontrol vdecoder vdrivers vcolumns vref
+  let one_$source = 1e30
+  let zero_$source = 1e30
+  meas tran one_$source integ i($source) from=45n to=65n
+  meas tran zero_$source integ i($source) from=65n to=85n
+  if abs(one_$source) gt 1e20 or abs(zero_$source) gt 1e20
+    echo "energy bench: no charge from $source"
+    quit 1
+  end
+end
+let energy_one = -(one_vcontrol + one_vdecoder + one_vdrivers + one_vcolumns)*supply*1e12
+let energy_zero = -(zero_vcontrol + zero_vdecoder + zero_vdrivers + zero_vcolumns)*supply*1e12
 print energy_one energy_zero
+
+* worse of the two reads, and its blocks
 let read_energy_pj = energy_one
+let control_energy_pj = -one_vcontrol*supply*1e12
+let decoder_energy_pj = -one_vdecoder*supply*1e12
+let drivers_energy_pj = -one_vdrivers*supply*1e12
+let columns_energy_pj = -one_vcolumns*supply*1e12
+let vref_energy_pj = -one_vref*reference_level*1e12
 if energy_zero gt energy_one
   let read_energy_pj = energy_zero
+  let control_energy_pj = -zero_vcontrol*supply*1e12
+  let decoder_energy_pj = -zero_vdecoder*supply*1e12
+  let drivers_energy_pj = -zero_vdrivers*supply*1e12
+  let columns_energy_pj = -zero_vcolumns*supply*1e12
+  let vref_energy_pj = -zero_vref*reference_level*1e12
 end
 print read_energy_pj
+print control_energy_pj decoder_energy_pj drivers_energy_pj columns_energy_pj vref_energy_pj
 .endc
 .end

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Type out the regular column and array netlists of weyrbl."""
+"""Type out the regular column and array netlists of weyrbl, and the energy bench's harness."""
 
 from pathlib import Path
 
 WORDS = 16
 BITS = 16
 HERE = Path(__file__).resolve().parent
+BENCHES = HERE.parent / "benches"
 
 # estimated wire loads outside the drawn column, fF
 # Row lines, SAEG, PCH_N and VREFI cross the drawn columns, whose extraction carries that part,
@@ -14,6 +15,9 @@ ROW_STUB = 2
 COLUMN_CONTROL_STUB = 3
 DRIVER_CONTROL_WIRE = 12
 VREFI_STUB = 5
+
+# blocks on a supply pin of their own in the metered copy
+BLOCKS = ("control", "decoder", "drivers", "columns")
 
 
 def names(prefix, count):
@@ -44,24 +48,40 @@ def column():
     return "\n".join(lines) + "\n"
 
 
-def array():
+def array(metered=False):
+    """The macro, or with metered set a copy whose blocks each take a supply pin of their own."""
     rows = f"{names('WL', WORDS)} {names('RWL', WORDS)} {names('RWLB', WORDS)}"
     address = names("A", 4)
     registered = names("AQ", 4)
+    if metered:
+        name = "weyrbl_array_metered"
+        title = "* weyrbl 16 x 16 array, one supply pin per block for the energy bench (written by make_netlists.py)"
+        supply = {block: f"VDD_{block.upper()}" for block in BLOCKS}
+        supply_pins = " ".join(supply.values())
+    else:
+        name = "weyrbl_array"
+        title = "* weyrbl 16 x 16 array (written by make_netlists.py)"
+        supply = {block: "VDD" for block in BLOCKS}
+        supply_pins = "VDD"
     lines = [
-        "* weyrbl 16 x 16 array (written by make_netlists.py)",
+        title,
         "",
-        f".subckt weyrbl_array CLK SAE RE WE {address} {names('D', BITS)} {names('Q', BITS)} VREF VDD VSS",
+        f".subckt {name} CLK SAE RE WE {address} {names('D', BITS)} {names('Q', BITS)} VREF {supply_pins} VSS",
         "",
         "* control and row decoder",
-        f"xcontrol CLK SAE RE WE {address} {registered} RDEN WREN WEN SAEG PCH_N VDD VSS weyrbl_control",
-        f"xdecoder {registered} RDEN WREN {rows} VDD VSS weyrbl_decoder",
+        f"xcontrol CLK SAE RE WE {address} {registered} RDEN WREN WEN SAEG PCH_N {supply['control']} VSS weyrbl_control",
+        f"xdecoder {registered} RDEN WREN {rows} {supply['decoder']} VSS weyrbl_decoder",
         "",
         "* write drivers",
     ]
-    lines += [f"xdriver{bit} D{bit} CLK WEN BL{bit} BLB{bit} VDD VSS weyrbl_write_driver" for bit in range(BITS)]
+    lines += [
+        f"xdriver{bit} D{bit} CLK WEN BL{bit} BLB{bit} {supply['drivers']} VSS weyrbl_write_driver" for bit in range(BITS)
+    ]
     lines += ["", "* columns"]
-    lines += [f"xcol{bit} {rows} BL{bit} BLB{bit} PCH_N SAEG VREFI Q{bit} VDD VSS weyrbl_column" for bit in range(BITS)]
+    lines += [
+        f"xcol{bit} {rows} BL{bit} BLB{bit} PCH_N SAEG VREFI Q{bit} {supply['columns']} VSS weyrbl_column"
+        for bit in range(BITS)
+    ]
     lines += [
         "",
         "* reference filter, 5 kOhm and sixteen RBL capacitances",
@@ -79,12 +99,44 @@ def array():
         lines.append(f"xwire_{net.lower()} {net} VSS cparasitic c={COLUMN_CONTROL_STUB}f")
     for net in ("WEN", "CLK"):
         lines.append(f"xwire_{net.lower()} {net} VSS cparasitic c={DRIVER_CONTROL_WIRE}f")
-    lines += [f"xwire_vrefi VREFI VSS cparasitic c={VREFI_STUB}f", "", ".ends weyrbl_array"]
+    lines += [f"xwire_vrefi VREFI VSS cparasitic c={VREFI_STUB}f", "", f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
+def metered_harness(harness):
+    """The whole-array harness with the metered array, each block on a VDD source of its own."""
+    supplies = [
+        "* supplies, one for each block of the macro and the bench logic on its own",
+        "* Four sources at the same level are the macro's one VDD. Zero-volt ammeters from a common VDD",
+        "* node were tried first, and with them the operating point failed after gmin and source stepping.",
+    ]
+    supplies += [f"v{block} vdd_{block} 0 {{vdd}}" for block in BLOCKS]
+    macro_pins = " ".join(f"vdd_{block}" for block in BLOCKS)
+    swaps = [
+        ("* weyrbl whole-array harness\n", "* weyrbl whole-array harness with metered supplies (written by make_netlists.py)\n"),
+        (".include ../cells/weyrbl_array.sp\n", ".include ../cells/weyrbl_array_metered.sp\n"),
+        ("* supplies, the bench logic on its own\nvdd vdd 0 {vdd}\n", "\n".join(supplies) + "\n"),
+        (" vref vdd 0 weyrbl_array\n", f" vref {macro_pins} 0 weyrbl_array_metered\n"),
+    ]
+    for old, new in swaps:
+        if harness.count(old) != 1:
+            raise SystemExit(f"make_netlists: the array harness no longer holds {old.strip()!r} once")
+        harness = harness.replace(old, new)
+    return harness
+
+
 if __name__ == "__main__":
-    for name, text in (("weyrbl_column", column()), ("weyrbl_array", array())):
+    netlists = (
+        ("weyrbl_column", column()),
+        ("weyrbl_array", array()),
+        ("weyrbl_array_metered", array(metered=True)),
+    )
+    for name, text in netlists:
         path = HERE / f"{name}.sp"
         path.write_text(text)
         print(f"wrote {path.name}")
+
+    # write the energy bench's harness from the shared one
+    path = BENCHES / "energy_harness.inc"
+    path.write_text(metered_harness((BENCHES / "array_harness.inc").read_text()))
+    print(f"wrote {path.name}")
