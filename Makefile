@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep setup-hold leakage-temp model-plots clean
+.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep vref-range setup-hold leakage-temp model-plots read-waveform clean
 
 # checkerboard through the whole array at typical
 main: layout
@@ -53,6 +53,20 @@ VREF_OHMS ?= 10k,20k,40k,80k
 vref-sweep:
 	signoff sim signoff/weyrbl.toml vref --corner typical,slow,fast,sf,fs --at reference_ohms=$(VREF_OHMS) --out build/vref_sweep
 
+# sense window and read access against the VREF level at every corner, outside CI
+# signoff sim exits non-zero once a step leaves less than 150 mV, which the sweep is meant to find.
+# The table script stands in, and fails on any corner or step without a figure.
+VREF_RANGE_CORNERS ?= typical,slow,fast,sf,fs
+VREF_RANGE_STEPS ?= 450,400,350,300,250,200,150,100
+VREF_RANGE_CORES ?= 2
+VREF_RANGE_OUT ?= build/vref_range
+VREF_RANGE_TABLE ?= doc/vref_range.md
+VREF_RANGE_SIM = signoff sim -j $(VREF_RANGE_CORES) signoff/weyrbl.toml read --corner $(VREF_RANGE_CORNERS) --at vref_below_vdd_mv=$(VREF_RANGE_STEPS) --out $(VREF_RANGE_OUT)
+vref-range: layout
+	mkdir -p $(dir $(VREF_RANGE_OUT))
+	$(VREF_RANGE_SIM) > $(VREF_RANGE_OUT).log 2>&1 || echo 'vref-range: see $(VREF_RANGE_OUT).log, a step missed the window or a run failed'
+	python3 benches/vref_range.py $(VREF_RANGE_OUT)/spec/values.csv $(VREF_RANGE_TABLE) --corners $(VREF_RANGE_CORNERS) --steps $(VREF_RANGE_STEPS) --command '$(VREF_RANGE_SIM)' --commit "$$(git describe --always --dirty)"
+
 # input register setup and hold at every corner, outside CI
 setup-hold:
 	signoff sim -j 3 signoff/weyrbl.toml setup_hold --corner typical,slow,fast,sf,fs --out build/setup_hold
@@ -65,9 +79,14 @@ leakage-temp: layout
 	python3 doc/plot_leakage.py build/leakage_temp/spec/values.csv doc/img/leakage_temp.png
 
 # model at the five corners, its plots and table for the datasheet
+MODEL_RUN ?= build/model
 model-plots: layout
-	signoff sim signoff/weyrbl.toml model --corner typical,slow,fast,sf,fs -j 3 --out build/model
-	python3 model/plot_margin.py build/model/spec/model doc/img | tee build/model/table.md
+	signoff sim signoff/weyrbl.toml model --corner typical,slow,fast,sf,fs -j 2 --out $(MODEL_RUN)
+	python3 model/plot_margin.py $(MODEL_RUN)/spec/model doc/img | tee $(MODEL_RUN)/table.md
+
+# the macro's read at slow from the model's run in MODEL_RUN, outside CI
+read-waveform:
+	python3 model/plot_margin.py --read $(MODEL_RUN)/spec/model/slow doc/img/read_waveform.png
 
 # gm/ID and delay tables
 tables:

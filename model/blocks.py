@@ -15,6 +15,17 @@ import margin
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 OFFSET_DECK = ROOT / "benches" / "offset.sp"
+READ_DECK = ROOT / "benches" / "read.sp"
+
+# macro nets that the read bench leaves unsaved
+MACRO_SAVES = "save v(xarr.rwlb5) v(xarr.rwlb15) v(xarr.pch_n) v(vref)"
+MACRO_COLUMNS = 16
+MACRO_ROWS = {1: 5, 2: 15}
+MACRO_WAVEFORMS = 18
+ROW_EDGE_AT = 3e-9
+
+# levels above the leaf cells, which signoff's netlist does not hold
+PARENT_CELLS = {"weyrbl_array"}
 
 # gate step for the sensitivities, small against the devices' own spread
 THRESHOLD_STEP = 0.01
@@ -91,12 +102,12 @@ def write_deck(source, folder, env, replacements=(), text=None, name=None):
     return deck
 
 
-def run_deck(deck):
+def run_deck(deck, timeout=1200):
     print(f"model: running {deck.name}", flush=True)
     log = deck.with_suffix(".log")
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                                stderr=subprocess.STDOUT, timeout=1200)
+                                stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
@@ -143,8 +154,23 @@ def threshold_sigmas(devices, coefficients):
     return sigmas
 
 
-def bitcell_currents(folder, env):
-    run_deck(write_deck(DECKS / "bitcell_dc.sp", folder, env))
+def sink_size(netlist_text):
+    """Parameters of the decoder's RWLB sink of row 5, as the netlist instances it."""
+    match = re.search(r"^\.subckt weyrbl_decoder .*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise BlockRunError("model: no subcircuit weyrbl_decoder in the netlist")
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[2].upper() == "RWLB5" and fields[5] == "weyrbl_inv":
+            parameters = [field for field in fields[6:] if "=" in field]
+            if not parameters:
+                raise BlockRunError("model: the decoder's sink of RWLB5 has no sizes")
+            return " ".join(parameters)
+    raise BlockRunError("model: no weyrbl_inv drives RWLB5 in the decoder")
+
+
+def bitcell_currents(folder, env, netlist_text):
+    run_deck(write_deck(DECKS / "bitcell_dc.sp", folder, env, [("SINK_SIZE", sink_size(netlist_text))]))
     tables = {}
     for stored in (0, 1):
         for selected in (0, 1):
@@ -167,8 +193,33 @@ def capacitance(folder, env):
             "cap_foot": rows[:, 2].tolist(), "cap_selected": rows[:, 3].tolist()}
 
 
-def coupling(folder, env):
-    text = run_deck(write_deck(DECKS / "coupling.sp", folder, env))
+def row_edges(folder, macro, vdd):
+    """PWL sources of PCH_N, RWL and RWLB from the macro's read of 0 in row 5, with RWL at VDD/2 at 3 ns."""
+    read = next(read for read in macro if read["row"] == 5 and read["stored"] == 0 and read["unselected"] == 0)
+    data = np.loadtxt(folder / "macro_run1.txt", ndmin=2)
+    if data.shape[1] != MACRO_WAVEFORMS:
+        raise BlockRunError("model: the macro's waveforms have the wrong shape")
+    time = data[:, 0] - read["row_at"] + ROW_EDGE_AT
+    kept = (time > 0.5e-9) & (time < ROW_EDGE_AT + 2.5e-9)
+    if np.count_nonzero(kept) < 20 or np.any(np.diff(time[kept]) <= 0):
+        raise BlockRunError("model: the macro's row edge has too few points")
+    precharge_at = time[kept][np.argmax(data[kept, 17] > vdd / 2)]
+    if not 0.6e-9 < precharge_at < ROW_EDGE_AT - 0.2e-9 or data[kept, 17][0] > vdd / 2:
+        raise BlockRunError("model: PCH_N does not rise between 0.6 ns and the row edge")
+    lines = []
+    for name, node, column in (("vpch", "pch_n", 17), ("vrwl", "rwl", 1), ("vrwlb", "rwlb", 3)):
+        points = [(0.0, data[kept, column][0])] + list(zip(time[kept], data[kept, column]))
+        lines.append(f"{name} {node} 0 pwl(")
+        lines.extend(f"+ {moment:.6e} {level:.6f}" for moment, level in points)
+        lines.append("+ )")
+    (folder / "row_edges.spice").write_text("* row edges of the macro's read (written by blocks.py)\n"
+                                            + "\n".join(lines) + "\n")
+
+
+def coupling(folder, env, macro):
+    row_edges(folder, macro, float(env["SIGNOFF_VDD"]))
+    text = run_deck(write_deck(DECKS / "coupling.sp", folder, env,
+                               [(".include row_edges.spice", f".include {folder / 'row_edges.spice'}")]))
     precharge, row = (float(value) for value in lines_starting(text, "coupling", 2)[0])
     delay = float(lines_starting(text, "stack", 1)[0][0])
     return {"coupling_charge": precharge + row, "stack_delay": delay}
@@ -220,13 +271,44 @@ def sense_noise(folder, env):
     return {"noise_frequency": data[:, 0].tolist(), "noise_density": data[:, 1].tolist()}
 
 
-def systematic_offset(folder, env):
+def defined_cells(netlist_text):
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.M | re.I)}
+
+
+def bench_text(path, cells, seen=()):
+    """A bench's text with its includes written out, less the cells that signoff's netlist defines."""
+    if path in seen:
+        raise BlockRunError(f"model: {path.name} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if not match or match.group(1) in ("header.spice", "cells.spice") or match.group(1).startswith("/"):
+            lines.append(line)
+            continue
+        included = (path.parent / match.group(1)).resolve()
+        if included.parent == ROOT / "cells" and included.stem.lower() in cells:
+            continue
+        if included.parent == ROOT / "cells" and included.stem.lower() not in PARENT_CELLS:
+            raise BlockRunError(f"model: {included.stem} is not in the bench's cells, so its schematic would stand in")
+        if not included.is_file():
+            raise BlockRunError(f"model: {path.name} includes {match.group(1)}, which does not exist")
+        lines.append(f"* {match.group(1)} written out")
+        lines.extend(bench_text(included, cells, seen + (path,)).splitlines())
+    return "\n".join(lines) + "\n"
+
+
+def signoff_bench(path, cells):
+    """A bench of benches/ as signoff would run it: its title, signoff's header and netlist, the rest."""
+    text = re.sub(r"\n\+", "  ", bench_text(path, cells))
+    title, _, rest = text.partition("\n")
+    if not title.startswith("*"):
+        raise BlockRunError(f"model: {path.name} has no title line")
+    return f"{title}\n.include header.spice\n.include cells.spice\n{rest}"
+
+
+def systematic_offset(folder, env, cells):
     """Offset of the nominal sense amplifier beside the other columns, for both of their data."""
-    source = OFFSET_DECK.read_text()
-    source = re.sub(r"^\.include \.\./cells/.*$", "", source, flags=re.M)
-    source = source.replace(".include stimulus/", f".include {OFFSET_DECK.parent}/stimulus/")
-    source = source.replace("* weyrbl sense amplifier offset\n",
-                            "* weyrbl sense amplifier offset\n.include header.spice\n.include cells.spice\n", 1)
+    source = signoff_bench(OFFSET_DECK, cells)
     offsets = {}
     for others in (0, 1):
         deck = write_deck(OFFSET_DECK, folder, env, [(".param others=1", f".param others={others}")],
@@ -239,18 +321,90 @@ def systematic_offset(folder, env):
     return {"offset_systematic": offsets}
 
 
-def column_read(folder, env):
-    text = run_deck(write_deck(DECKS / "column_read.sp", folder, env))
-    rows = lines_starting(text, "column", 8)
-    if len(rows) != 4:
-        raise BlockRunError("model: column reads are missing")
-    reads = []
-    for stored, unselected, row_at, sense_at, rbl, vrefi, vref, vrefi_next in rows:
-        reads.append({"stored": int(stored), "unselected": int(unselected),
-                      "row_at": float(row_at), "sense_at": float(sense_at),
-                      "rbl": float(rbl), "vrefi": float(vrefi), "vref": float(vref),
-                      "vrefi_next": float(vrefi_next)})
-    return {"column": reads}
+MACRO_MEASURES = """
+* model: row edges, sense instant and bitlines of each read
+* The sense instant is the read bench's own, 20 ps before SAEG crosses 10% of VDD.
+foreach run 1 2 3 4
+  setplot tran$run
+  foreach read 1 2
+    let row = 5 + 10*($read eq 2)
+    set row = "$&row"
+    let from = 20n*$read
+    let row_at = -1
+    let rwlb_at = -1
+    let sense_start = -1
+    meas tran row_at when v(xarr.rwl$row)=$&vhalf rise=1 from=$&from
+    meas tran rwlb_at when v(xarr.rwlb$row)=$&vhalf fall=1 from=$&from
+    meas tran sense_start when v(xarr.saeg)=$&vsaeg rise=$read from=20n
+    if row_at lt 0 or rwlb_at lt 0 or sense_start lt 0
+      echo "model: an edge of read $read in run $run is missing"
+      quit 1
+    end
+    let sense_at = sense_start - 20p
+    let vref_at = -10
+    let vrefi_at = -10
+    let sink_at = -10
+    meas tran vref_at find v(vref) at=$&sense_at
+    meas tran vrefi_at find v(xarr.vrefi) at=$&sense_at
+    meas tran sink_at find v(xarr.rwlb$row) at=$&sense_at
+    echo "macro_edge $run $read $&row_at $&rwlb_at $&sense_at $&vref_at $&vrefi_at $&sink_at"
+    foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let rbl_at = -10
+      meas tran rbl_at find v(xarr.xcol{$column}.rbl) at=$&sense_at
+      echo "macro_rbl $run $read $column $&rbl_at"
+    end
+  end
+  wrdata macro_run{$run}.txt v(xarr.rwl5) v(xarr.rwlb5) v(xarr.rwl15) v(xarr.rwlb15) v(xarr.saeg) v(xarr.vrefi) v(xarr.xcol0.rbl) v(xarr.xcol15.rbl) v(xarr.pch_n)
+end
+"""
+
+
+def macro_deck(cells):
+    """The read bench's text with the saves and prints that the model needs."""
+    text = signoff_bench(READ_DECK, cells)
+    if "\n.control\n" not in text or "\n.endc\n" not in text:
+        raise BlockRunError("model: the read bench has no control block")
+
+    # saves ahead of the first transient, prints after the bench's own figures
+    text = text.replace("\n.control\n", f"\n.control\n{MACRO_SAVES}\n", 1)
+    head, _, tail = text.rpartition("\n.endc\n")
+    return f"{head}\n{MACRO_MEASURES}\n.endc\n{tail}"
+
+
+def macro_results(text):
+    """Row edges, sense instants and levels of the macro's eight reads, from its printed lines."""
+    reads = {}
+    for run, read, row_at, rwlb_at, sense_at, vref, vrefi, rwlb in lines_starting(text, "macro_edge", 8):
+        stored, unselected = divmod(int(run) - 1, 2)
+        reads[(int(run), int(read))] = {
+            "row": MACRO_ROWS[int(read)], "stored": stored if read == "1" else 1 - stored,
+            "unselected": unselected, "row_at": float(row_at), "rwlb_at": float(rwlb_at),
+            "sense_at": float(sense_at), "vref": float(vref), "vrefi": float(vrefi), "rwlb": float(rwlb),
+            "rbl": {}}
+    for run, read, column, rbl in lines_starting(text, "macro_rbl", 4):
+        key = (int(run), int(read))
+        if key not in reads:
+            raise BlockRunError(f"model: macro bitline of read {read} in run {run} has no edges")
+        reads[key]["rbl"][int(column)] = float(rbl)
+    if set(reads) != {(run, read) for run in (1, 2, 3, 4) for read in (1, 2)}:
+        raise BlockRunError("model: the macro read misses a run or a row")
+    for read in reads.values():
+        if set(read["rbl"]) != set(range(MACRO_COLUMNS)):
+            raise BlockRunError("model: the macro read misses a column")
+        read["rbl"] = [read["rbl"][column] for column in range(MACRO_COLUMNS)]
+    return [reads[key] for key in sorted(reads)]
+
+
+def macro_read(folder, env, cells):
+    """The macro's own read, the read bench of the whole array, with the model's prints."""
+    deck = write_deck(READ_DECK, folder, env, text=macro_deck(cells), name="macro_read.sp")
+    text = run_deck(deck, timeout=7200)
+    figures = dict(re.findall(r"^(sense_window_mv|read_access_ns)\s*=\s*(\S+)", text, re.M))
+    if set(figures) != {"sense_window_mv", "read_access_ns"}:
+        raise BlockRunError("model: the macro read printed no window or access")
+    print(f"model: macro read, window {float(figures['sense_window_mv']):.1f} mV, "
+          f"access {float(figures['read_access_ns']):.3f} ns", flush=True)
+    return {"macro": macro_results(text)}
 
 
 def offset_spread(folder, env, netlist_text, coefficients):
@@ -270,24 +424,28 @@ def main(arguments):
     folder = Path(env["SIGNOFF_DIR"])
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
     coefficients = kit_mismatch(env["SIGNOFF_HEADER"])
+    cells = defined_cells(netlist_text)
     if arguments == ["offset"]:
         offset_spread(folder, env, netlist_text, coefficients)
         return
 
     blocks = {"corner": env["SIGNOFF_CORNER"], "vdd": float(env["SIGNOFF_VDD"]),
               "vref": float(env["SIGNOFF_VDD"]) - 0.25, "threshold_mismatch": coefficients}
-    blocks.update(bitcell_currents(folder, env))
+    blocks.update(macro_read(folder, env, cells))
+    blocks.update(bitcell_currents(folder, env, netlist_text))
     blocks.update(capacitance(folder, env))
-    blocks.update(coupling(folder, env))
+    blocks.update(coupling(folder, env, blocks["macro"]))
     blocks.update(sense_offset(folder, env, netlist_text, coefficients))
     blocks.update(read_spread(folder, env, netlist_text, coefficients))
     blocks.update(sense_noise(folder, env))
-    blocks.update(systematic_offset(folder, env))
-    blocks.update(column_read(folder, env))
+    blocks.update(systematic_offset(folder, env, cells))
     (folder / "blocks.json").write_text(json.dumps(blocks, indent=1))
 
     result = margin.evaluate(margin.Blocks.from_dict(blocks))
     (folder / "model.json").write_text(json.dumps(result, indent=1))
+    for term in margin.macro_terms(result):
+        print(f"model: from the macro's read, {term}")
+    print("model: from block runs, cell currents, RBL capacitance, edge charge, stack delay, offsets and noise")
     for name, value in margin.figures(result).items():
         print(f"{name} = {value:.6g}")
 

@@ -13,6 +13,9 @@ PRINTED_HEIGHTS = (16, 32, 64, 128)
 DRAWN_HEIGHT = 16
 WORD_BITS = 16
 
+MACRO_ROWS = (5, 15)
+MACRO_COLUMNS = 16
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -80,14 +83,40 @@ def log10_macro_failure(log10_bit, bits):
     bit = 10.0**log10_bit
     if bit < 1e-12:
         return log10_bit + math.log10(bits)
+    if bit >= 1.0:
+        return 0.0
     return math.log10(-math.expm1(bits * math.log1p(-bit)))
 
 
-def agreement(model_levels, column_levels):
-    """Largest difference of RBL - VREFI at the sense instant, model against column, in V."""
-    if set(model_levels) != set(column_levels) or not model_levels:
-        raise BlockResultError("model and column cover different reads")
-    return max(abs(model_levels[key] - column_levels[key]) for key in model_levels)
+def agreement(model_levels, macro_levels):
+    """Largest difference of RBL - VREFI at the sense instant, model against every read of the macro, in V."""
+    if set(model_levels) != set(macro_levels) or not model_levels:
+        raise BlockResultError("model and macro cover different reads")
+    differences = []
+    for key, model in model_levels.items():
+        if not macro_levels[key]:
+            raise BlockResultError(f"the macro has no read of {key}")
+        differences.extend(abs(model - macro) for macro in macro_levels[key])
+    if not np.all(np.isfinite(differences)):
+        raise BlockResultError("a level of the model or the macro is not finite")
+    return float(max(differences))
+
+
+def macro_read(read):
+    """One read of the macro: its row, data, edges, reference and the bitline of every column."""
+    entry = {"row": int(read["row"]), "stored": int(read["stored"]), "unselected": int(read["unselected"]),
+             "rbl": [float(value) for value in read["rbl"]]}
+    names = ("row_at", "rwlb_at", "sense_at", "vref", "vrefi", "rwlb")
+    for name in names:
+        entry[name] = float(read[name])
+    values = [entry[name] for name in names] + entry["rbl"]
+    if not np.all(np.isfinite(values)):
+        raise BlockResultError("a macro read holds a value that is not finite")
+    if len(entry["rbl"]) != MACRO_COLUMNS:
+        raise BlockResultError("a macro read misses a column")
+    if not entry["row_at"] < entry["sense_at"]:
+        raise BlockResultError("the macro senses before its row line rises")
+    return entry
 
 
 @dataclass
@@ -113,7 +142,7 @@ class Blocks:
     noise_frequency: np.ndarray
     noise_density: np.ndarray
     offset_systematic: dict
-    column: list
+    macro: list
 
     @classmethod
     def from_dict(cls, data):
@@ -138,7 +167,7 @@ class Blocks:
                 noise_frequency=np.array(data["noise_frequency"], dtype=float),
                 noise_density=np.array(data["noise_density"], dtype=float),
                 offset_systematic={int(k): float(v) for k, v in data["offset_systematic"].items()},
-                column=list(data["column"]))
+                macro=[macro_read(read) for read in data["macro"]])
         except (KeyError, TypeError, ValueError) as error:
             raise BlockResultError(f"block results are incomplete or garbled: {error}") from None
         blocks.check()
@@ -161,10 +190,14 @@ class Blocks:
             raise BlockResultError("the selected cell's capacitance is missing or negative")
         if set(self.offset_systematic) != {0, 1}:
             raise BlockResultError("systematic offset misses a data pattern of the other columns")
-        reads = {(read["stored"], read["unselected"]) for read in self.column}
-        if reads != {(0, 0), (0, 1), (1, 0), (1, 1)}:
-            raise BlockResultError("column reads miss a stored level or an unselected pattern")
-        if not 0 <= self.stack_delay < min(read["sense_at"] - read["row_at"] for read in self.column):
+        levels = [value for read in self.macro for value in [read["vref"], read["vrefi"], *read["rbl"]]]
+        if min(levels) < -0.1 or max(levels) > self.vdd + 0.3:
+            raise BlockResultError("a macro level lies outside the supply, so a measure failed")
+        reads = sorted((read["row"], read["stored"], read["unselected"]) for read in self.macro)
+        if reads != sorted((row, stored, unselected) for row in MACRO_ROWS
+                           for stored in (0, 1) for unselected in (0, 1)):
+            raise BlockResultError("the macro read misses a row, a stored level or an unselected pattern")
+        if not 0 <= self.stack_delay < min(read["sense_at"] - read["row_at"] for read in self.macro):
             raise BlockResultError("the read stack does not turn on between the row edge and the sense instant")
 
     def cell_capacitance(self, level):
@@ -178,10 +211,32 @@ class Blocks:
         selected = float(np.interp(level, self.cap_levels, self.cap_selected))
         return foot + height * self.cell_capacitance(level) + selected
 
+    def row_to_sense(self):
+        """The macro's time from RWL crossing VDD/2 to the sense instant."""
+        return float(np.mean([read["sense_at"] - read["row_at"] for read in self.macro]))
+
     def sense_interval(self):
-        """Time from RWLB falling, when the read stack turns on, to the sense instant."""
-        row_to_sense = np.mean([read["sense_at"] - read["row_at"] for read in self.column])
-        return float(row_to_sense - self.stack_delay)
+        """Time from the read stack's turn-on, a stack delay after the macro's RWL edge, to the sense instant."""
+        return self.row_to_sense() - self.stack_delay
+
+    def reference_level(self, stored):
+        """VREFI at the macro's sense instants of one data level.
+
+        The sixteen latches of a word kick VREFI the same way, down on a read of 0 and up on a read
+        of 1, so VREFI is taken for each level and not for the word's mix.
+        """
+        return float(np.mean([read["vrefi"] for read in self.macro if read["stored"] == stored]))
+
+    def reference_error(self):
+        """Largest departure of VREFI from its level over the macro's reads."""
+        return float(max(abs(read["vrefi"] - self.reference_level(read["stored"])) for read in self.macro))
+
+    def macro_levels(self):
+        """RBL - VREFI of every column of the macro at the sense instant, by stored and unselected data."""
+        levels = {(stored, unselected): [] for stored in (0, 1) for unselected in (0, 1)}
+        for read in self.macro:
+            levels[(read["stored"], read["unselected"])].extend(rbl - read["vrefi"] for rbl in read["rbl"])
+        return levels
 
 
 def bitline_at_sense(blocks, stored, unselected, height, current_scale=1.0):
@@ -208,24 +263,25 @@ def evaluate(blocks):
     read_sigma = combined_sigma(blocks.read_sensitivity, blocks.read_device_sigma)
     noise = noise_sigma(blocks.noise_frequency, blocks.noise_density, blocks.integration_time)
     offsets = list(blocks.offset_systematic.values())
-    reference_error = max(max(abs(read["vrefi"] - read["vref"]), abs(read["vrefi_next"] - read["vref"]))
-                          for read in blocks.column)
+    reference = {stored: blocks.reference_level(stored) for stored in (0, 1)}
+    reference_error = blocks.reference_error()
 
     # agreement at the drawn height, before any budget term
-    model_levels = {(stored, unselected): bitline_at_sense(blocks, stored, unselected, DRAWN_HEIGHT) - blocks.vref
+    model_levels = {(stored, unselected):
+                    bitline_at_sense(blocks, stored, unselected, DRAWN_HEIGHT) - reference[stored]
                     for stored in (0, 1) for unselected in (0, 1)}
-    column_levels = {(read["stored"], read["unselected"]): read["rbl"] - read["vrefi"] for read in blocks.column}
-    difference = agreement(model_levels, column_levels)
+    macro_levels = blocks.macro_levels()
+    difference = agreement(model_levels, macro_levels)
 
     heights = {}
     for height in HEIGHTS:
         levels = {}
         for stored in (0, 1):
             sign = 2 * stored - 1
-            windows = [sign * (bitline_at_sense(blocks, stored, unselected, height) - blocks.vref)
+            windows = [sign * (bitline_at_sense(blocks, stored, unselected, height) - reference[stored])
                        for unselected in (0, 1)]
-            shifted = [sign * (bitline_at_sense(blocks, stored, unselected, height, 1 + read_sigma) - blocks.vref)
-                       for unselected in (0, 1)]
+            shifted = [sign * (bitline_at_sense(blocks, stored, unselected, height, 1 + read_sigma)
+                               - reference[stored]) for unselected in (0, 1)]
             window = min(windows)
             swing_sigma = max(abs(a - b) for a, b in zip(windows, shifted))
             sigma = math.sqrt(offset_sigma**2 + noise**2 + swing_sigma**2)
@@ -242,7 +298,11 @@ def evaluate(blocks):
         "corner": blocks.corner,
         "agreement": difference,
         "model_levels": {f"{s}{u}": value for (s, u), value in model_levels.items()},
-        "column_levels": {f"{s}{u}": value for (s, u), value in column_levels.items()},
+        "macro_levels": {f"{s}{u}": values for (s, u), values in macro_levels.items()},
+        "macro_window": {str(stored): min((2 * stored - 1) * value for unselected in (0, 1)
+                                          for value in macro_levels[(stored, unselected)]) for stored in (0, 1)},
+        "row_to_sense": blocks.row_to_sense(),
+        "reference_level": {str(stored): value for stored, value in reference.items()},
         "bitline_capacitance": blocks.bitline_capacitance(blocks.vdd, DRAWN_HEIGHT),
         "cell_capacitance": blocks.cell_capacitance(blocks.vdd),
         "read_current": float(np.interp(blocks.vref, blocks.rbl_levels, blocks.read_current[0])),
@@ -256,12 +316,24 @@ def evaluate(blocks):
     }
 
 
+def macro_terms(result):
+    """The terms that come from the macro's read, for the printout."""
+    return [f"row edge to sense instant {1e9 * result['row_to_sense']:.3f} ns, RWL at VDD/2 to 20 ps before SAEG",
+            f"VREFI at the sense instant {result['reference_level']['0']:.4f} V on a read of 0 and "
+            f"{result['reference_level']['1']:.4f} V on a read of 1, error {1e3 * result['reference_error']:.2f} mV",
+            f"RBL - VREFI of {sum(len(values) for values in result['macro_levels'].values())} column reads "
+            "for the agreement"]
+
+
 def figures(result):
     drawn = result["heights"][str(DRAWN_HEIGHT)]
     values = {
         "agreement_mv": 1e3 * result["agreement"],
         "window0_mv": 1e3 * drawn["levels"]["0"]["window"],
         "window1_mv": 1e3 * drawn["levels"]["1"]["window"],
+        "macro_window0_mv": 1e3 * result["macro_window"]["0"],
+        "macro_window1_mv": 1e3 * result["macro_window"]["1"],
+        "row_to_sense_ns": 1e9 * result["row_to_sense"],
         "shift_mv": 1e3 * max(level["shift"] for level in drawn["levels"].values()),
         "rbl_capacitance_ff": 1e15 * result["bitline_capacitance"],
         "cell_capacitance_ff": 1e15 * result["cell_capacitance"],

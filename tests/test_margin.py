@@ -22,11 +22,12 @@ def flat_blocks(current=20e-6, capacitance=40e-15, leakage=0.0, coupling=0.0):
     levels = np.linspace(0.0, VDD, 13).tolist()
     foot = capacitance / 2
     reads = []
-    for stored in (0, 1):
-        for unselected in (0, 1):
-            reads.append({"stored": stored, "unselected": unselected, "row_at": 6e-9, "sense_at": 8e-9,
-                          "rbl": 0.5 if stored == 0 else VDD, "vrefi": VDD - 0.25, "vref": VDD - 0.25,
-                          "vrefi_next": VDD - 0.25})
+    for row in (5, 15):
+        for stored in (0, 1):
+            for unselected in (0, 1):
+                reads.append({"row": row, "stored": stored, "unselected": unselected, "row_at": 6e-9,
+                              "rwlb_at": 6e-9, "sense_at": 8e-9, "vref": VDD - 0.25, "vrefi": VDD - 0.25,
+                              "rwlb": 0.02, "rbl": [0.5 if stored == 0 else VDD] * 16})
     return {
         "corner": "typical", "vdd": VDD, "vref": VDD - 0.25,
         "rbl_levels": levels,
@@ -47,7 +48,7 @@ def flat_blocks(current=20e-6, capacitance=40e-15, leakage=0.0, coupling=0.0):
         "noise_frequency": np.logspace(6, 11, 101).tolist(),
         "noise_density": [10e-9] * 101,
         "offset_systematic": {"0": -0.02, "1": 0.01},
-        "column": reads,
+        "macro": reads,
     }
 
 
@@ -115,6 +116,7 @@ def test_macro_failure_known_answer():
     print("256 bits at 1e-3 each fail together with 0.226")
     assert 10 ** margin.log10_macro_failure(-3.0, 256) == pytest.approx(1 - 0.999**256, rel=1e-6)
     assert margin.log10_macro_failure(-100.0, 256) == pytest.approx(-100 + math.log10(256))
+    assert margin.log10_macro_failure(margin.log10_failure(-0.5, 0.01), 256) == 0.0
 
 
 def test_combined_sigma_known_answer():
@@ -142,17 +144,68 @@ def test_noise_white_known_answer():
 
 
 def test_agreement_zero_and_planted_shift():
-    print("the column fed back agrees to 0 mV, and a planted 10 mV shift reads 10 mV either way")
-    column = {(0, 0): -0.70, (0, 1): -0.69, (1, 0): 0.26, (1, 1): 0.27}
-    assert margin.agreement(column, dict(column)) == 0.0
-    shifted = dict(column)
-    shifted[(1, 1)] += 0.010
-    assert margin.agreement(column, shifted) == pytest.approx(0.010)
-    assert margin.agreement(shifted, column) == pytest.approx(0.010)
-    shifted[(0, 0)] -= 0.004
-    assert margin.agreement(column, shifted) == pytest.approx(0.010)
+    print("the macro fed back agrees to 0 mV, and a planted 10 mV shift is found wherever it sits")
+    model = {(0, 0): -0.40, (0, 1): -0.39, (1, 0): 0.24, (1, 1): 0.25}
+    macro = {key: [value] * 4 for key, value in model.items()}
+    assert margin.agreement(model, macro) == 0.0
+    for key in model:
+        for position in (0, 3):
+            for shift in (0.010, -0.010):
+                planted = {other: list(values) for other, values in macro.items()}
+                planted[key][position] += shift
+                assert margin.agreement(model, planted) == pytest.approx(0.010)
+                reversed_order = {other: planted[other][::-1] for other in reversed(list(planted))}
+                assert margin.agreement(dict(reversed(list(model.items()))), reversed_order) == pytest.approx(0.010)
     with pytest.raises(margin.BlockResultError):
-        margin.agreement(column, {(0, 0): -0.7})
+        margin.agreement(model, {(0, 0): [-0.40]})
+    with pytest.raises(margin.BlockResultError):
+        margin.agreement(model, {**macro, (1, 1): []})
+    with pytest.raises(margin.BlockResultError):
+        margin.agreement(model, {**macro, (0, 1): [float("nan")]})
+
+
+def fed_back(data):
+    """Block results whose macro bitlines are the model's own, so the two agree exactly."""
+    blocks = margin.Blocks.from_dict(data)
+    for read in data["macro"]:
+        level = margin.bitline_at_sense(blocks, read["stored"], read["unselected"], margin.DRAWN_HEIGHT)
+        read["rbl"] = [level] * 16
+    return data
+
+
+def test_agreement_against_fed_back_macro_read():
+    print("the model against its own bitlines gives 0 mV, and 10 mV planted in any read of either row gives 10 mV")
+    data = fed_back(flat_blocks(leakage=1e-9, coupling=0.4e-15))
+    assert margin.evaluate(margin.Blocks.from_dict(data))["agreement"] == pytest.approx(0.0, abs=1e-9)
+    for index in range(len(data["macro"])):
+        for column, shift in ((0, 0.010), (15, -0.010)):
+            planted = copy.deepcopy(data)
+            planted["macro"][index]["rbl"][column] += shift
+            assert margin.evaluate(margin.Blocks.from_dict(planted))["agreement"] == pytest.approx(0.010, abs=1e-9)
+            planted["macro"].reverse()
+            assert margin.evaluate(margin.Blocks.from_dict(planted))["agreement"] == pytest.approx(0.010, abs=1e-9)
+
+
+def test_macro_timing_and_reference():
+    print("the row edge, the sense instant and VREFI of each level come from the macro's reads")
+    data = flat_blocks()
+    for index, read in enumerate(data["macro"]):
+        read["sense_at"] = 7.2e-9 + (0.2e-9 if index % 2 else 0.0)
+        read["vrefi"] = VDD - 0.25 + (0.008 if read["stored"] else -0.012) + (0.002 if read["row"] == 15 else 0.0)
+    blocks = margin.Blocks.from_dict(data)
+    assert blocks.row_to_sense() == pytest.approx(1.3e-9)
+    assert margin.bitline_at_sense(blocks, 0, 0, 16) == pytest.approx(VDD - 20e-6 * 1.3e-9 / 40e-15, abs=1e-6)
+    assert blocks.reference_level(0) == pytest.approx(VDD - 0.261)
+    assert blocks.reference_level(1) == pytest.approx(VDD - 0.241)
+    assert blocks.reference_error() == pytest.approx(0.001)
+    result = margin.evaluate(blocks)
+    drawn = result["heights"]["16"]["levels"]
+    swing = 20e-6 * 1.3e-9 / 40e-15
+    assert drawn["1"]["window"] == pytest.approx(0.241, abs=1e-6)
+    assert drawn["1"]["margin"] == pytest.approx(0.241 - 0.01 - 0.001, abs=1e-6)
+    assert drawn["0"]["window"] == pytest.approx(swing - 0.261, abs=1e-6)
+    assert result["macro_window"]["1"] == pytest.approx(0.240, abs=1e-9)
+    assert result["macro_window"]["0"] == pytest.approx(VDD - 0.262 - 0.5, abs=1e-9)
 
 
 def test_evaluate_flat_blocks():
@@ -178,7 +231,15 @@ def test_missing_block_result_fails():
     with pytest.raises(margin.BlockResultError):
         margin.Blocks.from_dict(data)
     data = flat_blocks()
-    data["column"] = data["column"][:3]
+    data["macro"] = data["macro"][:7]
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+    data = flat_blocks()
+    data["macro"][2]["rbl"] = data["macro"][2]["rbl"][:15]
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+    data = flat_blocks()
+    del data["macro"][5]["vrefi"]
     with pytest.raises(margin.BlockResultError):
         margin.Blocks.from_dict(data)
 
@@ -190,6 +251,127 @@ def test_garbled_block_result_fails():
         data[key] = value
         with pytest.raises(margin.BlockResultError):
             margin.Blocks.from_dict(data)
+
+
+def test_garbled_macro_read_fails():
+    print("a macro read that is not finite, off the supply, garbled or sensed before its row edge stops the model")
+    for name, value in (("rbl", [float("nan")] * 16), ("vrefi", float("inf")), ("rbl", [-10.0] * 16),
+                        ("vref", "low"), ("sense_at", 5e-9), ("row", "five")):
+        data = flat_blocks()
+        data["macro"][3][name] = value
+        with pytest.raises(margin.BlockResultError):
+            margin.Blocks.from_dict(data)
+    data = flat_blocks()
+    data["macro"][6]["row"] = 14
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+
+
+def test_macro_read_lines():
+    print("the macro's printed lines give eight reads, each with its row, data and sixteen bitlines")
+    text = (CASES / "macro_read.log").read_text()
+    reads = block_runs.macro_results(text)
+    assert [(read["row"], read["stored"], read["unselected"]) for read in reads] == [
+        (5, 0, 0), (15, 1, 0), (5, 0, 1), (15, 1, 1), (5, 1, 0), (15, 0, 0), (5, 1, 1), (15, 0, 1)]
+    assert reads[2]["rbl"][15] == pytest.approx(0.55 + 15e-4 + 1e-3)
+    assert reads[1]["vrefi"] == pytest.approx(0.950)
+    assert reads[1]["sense_at"] - reads[1]["row_at"] == pytest.approx(1.7e-9)
+    data = flat_blocks()
+    data["macro"] = reads
+    assert margin.Blocks.from_dict(data).reference_level(0) == pytest.approx(0.9495)
+    assert reads[0]["rwlb"] == pytest.approx(0.025)
+
+    lines = text.splitlines()
+    for broken in ([line for line in lines if line != "macro_rbl 3 2 7 5.507000e-01"],
+                   [line for line in lines if not line.startswith("macro_edge 4 1 ")],
+                   [line for line in lines if not line.startswith("macro_rbl 2 ")],
+                   [line + " 1.0" if line.startswith("macro_edge 2 2") else line for line in lines],
+                   [line for line in lines if not line.startswith("macro_edge")]):
+        with pytest.raises(block_runs.BlockRunError):
+            block_runs.macro_results("\n".join(broken))
+    with pytest.raises(ValueError):
+        block_runs.macro_results(text.replace("macro_rbl 1 1 4 5.504000e-01", "macro_rbl 1 1 4 low"))
+    data["macro"] = block_runs.macro_results(text.replace("macro_rbl 1 1 4 5.504000e-01", "macro_rbl 1 1 4 nan"))
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+
+
+def test_macro_deck_from_read_bench():
+    print("the macro's deck is the read bench written out, with signoff's netlist and the model's prints")
+    cells = {"weyrbl_bitcell", "weyrbl_precharge", "weyrbl_sense", "weyrbl_inv", "weyrbl_nand2", "weyrbl_nand3",
+             "weyrbl_flop", "weyrbl_write_driver", "weyrbl_decoder", "weyrbl_control", "weyrbl_column"}
+    text = block_runs.macro_deck(cells)
+    lines = text.splitlines()
+    assert lines[0] == block_runs.READ_DECK.read_text().splitlines()[0]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert not any(line.startswith(".include") for line in lines[3:])
+    assert ".subckt weyrbl_array" in text and "xarr clk sae" in text
+    assert not any(line.startswith("+") for line in lines)
+    first = lines.index(".control")
+    assert lines[first + 1] == block_runs.MACRO_SAVES
+    assert text.index("macro_edge") > text.rindex("tran 20p")
+    assert text.rindex("macro_edge") < text.rindex(".endc") < text.rindex(".end")
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.macro_deck(cells - {"weyrbl_column"})
+
+
+def test_sink_size_from_decoder():
+    print("the word's RWLB sink takes the sizes of the decoder's own sink of row 5")
+    text = (CASES / "decoder_subcircuit.spice").read_text()
+    assert block_runs.sink_size(text) == "wn=8u wp=1.0u"
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.sink_size(text.replace("SINK5 RWLB5 VDD VSS weyrbl_inv wn=8u wp=1.0u", "SINK5 RWLB5 VDD VSS weyrbl_inv"))
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.sink_size(text.replace("RWLB5 VDD VSS weyrbl_inv wn=8u", "RWLB4 VDD VSS weyrbl_inv wn=8u")
+                             .replace("xsink4 SINK4 RWLB4", "xsink4 SINK4 RWLB3"))
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.sink_size(text.replace("weyrbl_decoder", "weyrbl_other"))
+
+
+def edge_waveforms(folder, precharge_at=25.3e-9, columns=18):
+    """A macro run of known edges: PCH_N up at precharge_at, RWLB down and RWL up around 26.3 ns."""
+    time = np.arange(20e-9, 30e-9, 10e-12)
+    rwl = np.interp(time, [26.2e-9, 26.4e-9], [0.0, VDD])
+    rwlb = np.interp(time, [26.15e-9, 26.35e-9], [VDD, 0.05])
+    pch = np.interp(time, [precharge_at - 50e-12, precharge_at + 50e-12], [0.0, VDD])
+    waves = [rwl, rwlb, rwl, rwlb, rwl, rwlb, rwl, rwlb, pch][: columns // 2]
+    np.savetxt(folder / "macro_run1.txt", np.column_stack([column for wave in waves for column in (time, wave)]))
+    reads = flat_blocks()["macro"]
+    for read in reads:
+        read["row_at"] = 26.3e-9
+    return reads
+
+
+def pwl_points(text, name):
+    block = text.split(f"{name} ")[1].split("+ )")[0]
+    return np.array([[float(value) for value in line[2:].split()] for line in block.splitlines()[1:]])
+
+
+def test_row_edges_replayed_at_three_ns(tmp_path):
+    print("the macro's row edges are replayed with RWL at VDD/2 at 3 ns, PCH_N 1 ns before")
+    reads = edge_waveforms(tmp_path)
+    block_runs.row_edges(tmp_path, reads, VDD)
+    text = (tmp_path / "row_edges.spice").read_text()
+    rwl, rwlb, pch = (pwl_points(text, name) for name in ("vrwl", "vrwlb", "vpch"))
+    assert np.interp(3e-9, rwl[:, 0], rwl[:, 1]) == pytest.approx(VDD / 2, abs=1e-3)
+    assert np.interp(2.95e-9, rwlb[:, 0], rwlb[:, 1]) == pytest.approx((VDD + 0.05) / 2, abs=1e-3)
+    assert np.interp(2.0e-9, pch[:, 0], pch[:, 1]) == pytest.approx(VDD / 2, abs=1e-3)
+    assert rwl[0, 0] == 0.0 and rwl[0, 1] == pytest.approx(0.0) and rwlb[0, 1] == pytest.approx(VDD)
+    assert np.all(np.diff(rwl[:, 0]) > 0)
+
+
+def test_row_edges_refuse_bad_waveforms(tmp_path):
+    print("a precharge edge outside the window or a waveform file of the wrong shape stops the model")
+    for precharge_at in (23.5e-9, 26.25e-9):
+        reads = edge_waveforms(tmp_path, precharge_at=precharge_at)
+        with pytest.raises(block_runs.BlockRunError):
+            block_runs.row_edges(tmp_path, reads, VDD)
+    reads = edge_waveforms(tmp_path, columns=16)
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.row_edges(tmp_path, reads, VDD)
+    (tmp_path / "macro_run1.txt").write_text("0 1\n")
+    with pytest.raises(block_runs.BlockRunError):
+        block_runs.row_edges(tmp_path, reads, VDD)
 
 
 def test_spice_number():

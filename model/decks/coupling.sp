@@ -6,12 +6,10 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* precharge off at 1 ns, row 5 on at 3 ns, through the kit cells of the column read
-vprecharge precharge_source 0 pwl(0 0 1n 0 1.1n {vdd})
-xprecharge_drive pch_n precharge_source vbench 0 sg13g2_buf_4
-vrow row_source 0 pwl(0 0 3n 0 3.1n {vdd})
-xrow_drive rwl row_source vbench 0 sg13g2_buf_4
-xsink_drive rwlb rwl vbench 0 sg13g2_inv_8
+* PCH_N, RWL and RWLB of row 5 as the macro's read drove them, RWL crossing VDD/2 at 3 ns
+* The edges are replayed from the whole array at the corner, because the row line's load and the
+* decoder's two paths set them, and no driver of one cell would.
+.include row_edges.spice
 
 * RBL held at VDD, one precharge and one cell storing 1, which draws no read current
 vrbl rbl 0 {vdd}
@@ -36,23 +34,43 @@ if level lt 0.8*vsup
   quit 1
 end
 
-* charge into the held RBL over each edge, less the steady current after it
+* charge into the held RBL over each edge, less the steady current before and after the row edge
+* The row edge starts where RWL leaves ground, since at fast the replayed RWL already rises
+* before 2.9 ns and a steady current taken there carried its edge.
 let current = i(vrbl)
-meas tran precharge_steady find current at=2.9n
-meas tran precharge_charge integ current from=0.9n to=2.9n
+let quiet = 0.05*vsup
+let row_start = -1
+meas tran row_start when v(rwl)=$&quiet rise=1
+if row_start lt 1n
+  echo "coupling bench: RWL does not leave ground after the precharge edge"
+  quit 1
+end
+meas tran idle_current find current at=0.5n
 meas tran row_steady find current at=4.9n
-meas tran row_charge integ current from=2.9n to=4.9n
-let precharge_coulomb = precharge_charge - 2n*precharge_steady
-let row_coulomb = row_charge - 2n*row_steady
+meas tran precharge_charge integ current from=0.5n to=$&row_start
+meas tran row_charge integ current from=$&row_start to=4.9n
+let precharge_coulomb = precharge_charge - (row_start - 0.5n)*idle_current
+let row_coulomb = row_charge - (4.9n - row_start)*row_steady
 echo "coupling $&precharge_coulomb $&row_coulomb"
 
 * delay from RWL rising to the instant from which the final read current would give the same charge
+* The final current is taken 100 ps after RWL settles, before the word's falling bitlines ease
+* the replayed RWLB bounce.
 let half = vsup/2
+let settle = 0.98*vsup
+let row_at = -1
+let settled_at = -1
 meas tran row_at when v(rwl)=$&half rise=1
+meas tran settled_at when v(rwl)=$&settle rise=1
+if row_at lt 0 or settled_at lt 0 or settled_at gt 4.8n
+  echo "coupling bench: RWL does not rise and settle"
+  quit 1
+end
+let final_at = settled_at + 0.1n
 let read_current = -i(vread)
-meas tran read_final find read_current at=4.9n
-meas tran read_charge integ read_current from=2.9n to=4.9n
-let stack_delay = 4.9n - read_charge/read_final - row_at
+meas tran read_final find read_current at=$&final_at
+meas tran read_charge integ read_current from=2.9n to=$&final_at
+let stack_delay = final_at - read_charge/read_final - row_at
 echo "stack $&stack_delay"
 quit 0
 .endc
