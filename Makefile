@@ -61,11 +61,13 @@ VREF_RANGE_STEPS ?= 450,400,350,300,250,200,150,100
 VREF_RANGE_CORES ?= 2
 VREF_RANGE_OUT ?= build/vref_range
 VREF_RANGE_TABLE ?= doc/vref_range.md
+# The commit is taken when the recipe is expanded, before the sweep starts.
+VREF_RANGE_COMMIT = $(shell git describe --always --dirty)
 VREF_RANGE_SIM = signoff sim -j $(VREF_RANGE_CORES) signoff/weyrbl.toml read --corner $(VREF_RANGE_CORNERS) --at vref_below_vdd_mv=$(VREF_RANGE_STEPS) --out $(VREF_RANGE_OUT)
 vref-range: layout
 	mkdir -p $(dir $(VREF_RANGE_OUT))
 	$(VREF_RANGE_SIM) > $(VREF_RANGE_OUT).log 2>&1 || echo 'vref-range: see $(VREF_RANGE_OUT).log, a step missed the window or a run failed'
-	python3 benches/vref_range.py $(VREF_RANGE_OUT)/spec/values.csv $(VREF_RANGE_TABLE) --corners $(VREF_RANGE_CORNERS) --steps $(VREF_RANGE_STEPS) --command '$(VREF_RANGE_SIM)' --commit "$$(git describe --always --dirty)"
+	python3 benches/vref_range.py $(VREF_RANGE_OUT)/spec/values.csv $(VREF_RANGE_TABLE) --corners $(VREF_RANGE_CORNERS) --steps $(VREF_RANGE_STEPS) --command '$(VREF_RANGE_SIM)' --commit "$(VREF_RANGE_COMMIT)"
 
 # input register setup and hold at every corner, outside CI
 setup-hold:
