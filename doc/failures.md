@@ -79,3 +79,7 @@ Once the row lines came from kit cells, the model's DC sweep of one bitcell set 
 ## Sensitivity runs that stepped nothing
 
 The first sensitivity deck skipped its threshold step on every device, so each device seemed to move the offset by nothing. It compared device names with `ne`, which ngspice's control language evaluates as numbers, so every name equalled the word 'nominal'. The deck now counts its passes and steps by number, and every device's sensitivity is printed with the trip point it came from.
+
+## A looser charge tolerance flipped checkerboard bits
+
+With reltol at 1e-3, a charge tolerance of 1e-13 C in place of ngspice's 1e-14 C cut the first 475 ns of the checkerboard at typical from 3,347 to 2,056 timepoints and from 14,308 to 11,846 Newton iterations, and the read bench at slow stayed within 0.7% of its figures at reltol 1e-4. The whole checkerboard then read 268 wrong bits (29 of its 32 words), and the pattern bench at fast with 1.08 V read 12. The tolerance sets the charge error that each step may leave on a node, reltol times the larger of the node's charge and chgtol, which on a storage node of about 1 fF is 0.1 V at 1e-13 C. The configuration keeps ngspice's default.

@@ -1,0 +1,55 @@
+# Simulator settings
+
+Every bench of `signoff/weyrbl.toml` runs with reltol 1e-3, gear integration and the KLU solver. The whole-array decks add a voltage tolerance of 10 uV and a maximum step of 1 ns (checkerboard), 500 ps (pattern) or 100 ps (read, energy, vref). This page gives the profile of the checkerboard that led there and the runs that check the settings against the earlier reltol of 1e-4.
+
+## Where the checkerboard's time goes
+
+A whole-array Newton iteration loads about 4,000 PSP devices and 17,048 equations. Device evaluation takes 89% of it, and factoring and solving the matrix with KLU 7%. An iteration costs 29 ms with about four simulations running on the eight cores and up to 53 ms with ten, so the analysis times below depend on the load of the machine. The counts of timepoints and iterations do not.
+
+The runs below are the checkerboard deck at typical on the netlists of commit eabb1b2 (extracted column), cut at the boundaries of its three phases, with `rusage all` after the transient.
+
+| Phase | Cycles | Accepted timepoints a cycle | Rejected a cycle | Newton iterations a cycle |
+|---|---|---|---|---|
+| Reset and checkerboard written, 0 to 355 ns | 17.75 | 109 | 18 | 554 |
+| Each word read and its inverse written, 355 to 995 ns | 32 | 116 | 21 | 624 |
+| Inverse read back, 995 to 1345 ns | 17.5 | 125 | 28 | 774 |
+
+These are the new settings (reltol 1e-3, steps up to 1 ns). Within a cycle the timepoints cluster after the edges: in the first 0.5 ns after CLK rises (18 a cycle, the registers and the row and driver enables), when SAE rises (13 in the next 0.5 ns) and falls (13), and when CLK falls (17 in 0.5 ns and 12 more in the next 1.5 ns, the precharge restoring RBL while the bench's inputs change). The quiet stretches between edges run at about one timepoint a nanosecond, the largest step. Read cycles cost more than write cycles, since the sense amplifiers' decisions and the bitline restore add rejected steps. About 5.5 Newton iterations are spent on each accepted timepoint.
+
+With the earlier settings (reltol 1e-4, steps up to 500 ps) the whole run took 17,922 accepted timepoints, 263 a cycle, with the same clustering after each edge, and its first 475 ns took 28,234 iterations and 1,708 rejected steps where the new settings take 13,649 and 438.
+
+## Settings tried
+
+Each trial ran the first 475 ns of the checkerboard (24 cycles) at typical, with the KLU solver and gear integration unless the row says otherwise.
+
+| Setting | Timepoints | Rejected | Iterations | Outcome |
+|---|---|---|---|---|
+| reltol 1e-4, steps up to 500 ps (earlier) | 7,504 | 1,708 | 28,234 | reference |
+| reltol 1e-3, steps up to 500 ps | 3,347 | 415 | 14,308 | whole run: same read-back bits |
+| reltol 1e-3, steps up to 1 ns | 3,067 | 438 | 13,649 | whole run: same read-back bits, taken |
+| reltol 1e-3, sparse solver | 3,350 | 416 | 14,401 | 27% more time a step than KLU |
+| reltol 1e-3, abstol 1e-10 A | 3,351 | 418 | 13,965 | no fewer steps |
+| reltol 1e-3, trapezoidal | 2,599 | 199 | 12,078 | flipped a cell before (see failures) |
+| reltol 1e-3, trapezoidal, steps up to 1 ns | | | | stopped at 106 ns on 'timestep too small' at the clock buffer's inner node |
+| reltol 1e-3, vntol 100 uV | | | | stopped at 5.4 ns on 'timestep too small' at the same node |
+| reltol 1e-3, chgtol 1e-13 C | 2,056 | 19 | 11,846 | whole run: 268 bit errors (see failures) |
+
+The charge tolerance is the one setting that cut the iterations further, and it broke the bits. Raising the voltage tolerance and trapezoidal integration both stop the run at the bench's clock buffer, where the earlier stops came from.
+
+## Checks against reltol 1e-4
+
+The checks ran on the same netlists (commit eabb1b2, extracted column), once with each setting, from `signoff sim` with the configuration's [spice] line changed and nothing else.
+
+| Bench | reltol 1e-4 | reltol 1e-3 | Change |
+|---|---|---|---|
+| checkerboard, typical, read-back words | 32 words, 0 bit errors | 32 words, 0 bit errors, each word the same (steps up to 500 ps and 1 ns) | none |
+| read, slow, sense window | 258.52 mV | 258.24 mV | -0.11% |
+| read, slow, read access | 3.4669 ns | 3.4337 ns | -0.96% |
+| read, slow, clock to Q | 5.2627 ns | 5.2764 ns | +0.26% |
+| offset sigma, 30 samples, typical | 5.667 mV | 5.664 mV | -0.05% |
+| offset sigma, 30 samples, fast | 6.458 mV | 6.452 mV | -0.10% |
+| vref, fast, sense window | 230.22 mV | 229.76 mV | -0.20% |
+
+The pattern deck, with reltol 1e-3 and steps up to 500 ps, read every bit right at typical, slow, fast, sf and fs, and at fast and at typical with a 1.08 V supply. The read access moves most, because the latch's decision sits at the end of a step that the looser tolerance lets grow.
+
+CPU time of the whole checkerboard on this machine, measured with `/usr/bin/time` while other simulations ran beside it: 41.8 minutes at reltol 1e-4 with steps up to 500 ps and 21.7 minutes at reltol 1e-3 with steps up to 500 ps.
