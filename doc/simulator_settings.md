@@ -52,4 +52,4 @@ The checks ran on the same netlists (commit eabb1b2, extracted column), once wit
 
 The pattern deck, with reltol 1e-3 and steps up to 500 ps, read every bit right at typical, slow, fast, sf and fs, and at fast and at typical with a 1.08 V supply. The read access moves most, because the latch's decision sits at the end of a step that the looser tolerance lets grow.
 
-CPU time of the whole checkerboard on this machine, measured with `/usr/bin/time` while other simulations ran beside it: 41.8 minutes at reltol 1e-4 with steps up to 500 ps and 21.7 minutes at reltol 1e-3 with steps up to 500 ps.
+CPU time of the whole checkerboard on this machine, measured with `/usr/bin/time` while other simulations ran beside it: 41.8 minutes at reltol 1e-4 with steps up to 500 ps, 21.7 minutes at reltol 1e-3 with steps up to 500 ps, and 22.8 minutes (43,337 iterations) at reltol 1e-3 with steps up to 1 ns. The two loose runs differ by less than the load of the machine moves them.
