@@ -83,3 +83,19 @@ The first sensitivity deck skipped its threshold step on every device, so each d
 ## A looser charge tolerance flipped checkerboard bits
 
 With reltol at 1e-3, a charge tolerance of 1e-13 C in place of ngspice's 1e-14 C cut the first 475 ns of the checkerboard at typical from 3,347 to 2,056 timepoints and from 14,308 to 11,846 Newton iterations, and the read bench at slow stayed within 0.7% of its figures at reltol 1e-4. The whole checkerboard then read 268 wrong bits (29 of its 32 words), and the pattern bench at fast with 1.08 V read 12. The tolerance sets the charge error that each step may leave on a node, reltol times the larger of the node's charge and chgtol, which on a storage node of about 1 fF is 0.1 V at 1e-13 C. The configuration keeps ngspice's default.
+
+## The model was compared with its own column timing
+
+The first model drove row 5 of one column from a kit buffer 2 ns before the sense phase, where the macro at slow gives the cell only 1.32 ns from RWL crossing VDD/2 at its driver to the sense instant, through about 80 fF of extracted row line. Its read-0 window at slow was 714 mV against the macro's 342 mV, and the agreement row passed only because the model was compared with that same column deck. The model now takes the row edge, the sense instant and VREFI from the macro's own read of the whole array, made in the same bench, and is compared with it.
+
+## A word's read currents share one RWLB sink
+
+With the macro's timing in place, the model at typical still missed the macro's read by 18.4 mV. A word read of 0 draws sixteen read currents through the row's one RWLB sink, which lifts RWLB by 60 mV at typical, 47 mV at slow and 91 mV at fast, while the model's DC sweep of one cell held RWLB at ground. The sweep now runs a whole word of sixteen cells on one RBL through a copy of the decoder's sink, sized from the netlist, and the agreement came to 4.5 mV.
+
+## Stack delay taken from kit-driven edges
+
+The delay before the read stack conducts and the charge that the edges couple into RBL were measured with row and precharge edges from kit buffers, so the model ran about 15 ps ahead of the macro. The block run now replays PCH_N, RWL and RWLB of row 5 from the macro's read.
+
+## Precharge charge of the wrong sign at fast
+
+With the replayed edges, the model at fast disagreed with the macro by 40.9 mV. The block run took its steady current at 2.9 ns, where the replayed RWL of the fast corner was already rising, so the charge of the precharge edge came out at -0.85 fC in place of +0.98 fC. The steady window now closes before the row edge.
