@@ -101,7 +101,7 @@ generated:
 	python3 benches/make_stimulus.py
 
 check-generated: generated
-	git diff --exit-code -- cells benches/stimulus
+	git diff --exit-code -- cells benches/stimulus benches/energy_harness.inc
 
 clean:
 	rm -rf build

@@ -32,8 +32,9 @@ xpre_high3 PRE_HIGHN3 PRE_HIGH3 VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 * RWL inverters of 2/4 um drive about 80 fF of extracted row line, which couples to RWLB falling
 * beside it. With 0.6/1.2 um RWL reached VDD/2 only 1 ns before SAEG at slow, and the sense window
 * of a read of 0 fell to 95 mV.
-* The 8 um RWLB sink is sized for at most 50 mV of bounce under sixteen read currents, and its
-* 1 um PMOS only restores RWLB between reads. Its gate stage of 0.3/0.9 um saves 16 fJ a read
+* The 8 um RWLB sink was sized for 50 mV of bounce under sixteen read currents. A word read of 0
+* lifts it by 60 mV at typical, 47 mV at slow and 91 mV at fast in the margin model's word sweep,
+* which the sense window carries. Its 1 um PMOS only restores RWLB between reads. Its gate stage of 0.3/0.9 um saves 16 fJ a read
 * at typical against 0.6/1.8 um. At slow the sink turns on 24 ps later and RWL rises 27 ps
 * earlier, because READN carries less gate (control and decoder alone, lumped row loads).
 
