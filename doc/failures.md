@@ -99,3 +99,20 @@ The delay before the read stack conducts and the charge that the edges couple in
 ## Precharge charge of the wrong sign at fast
 
 With the replayed edges, the model at fast disagreed with the macro by 40.9 mV. The block run took its steady current at 2.9 ns, where the replayed RWL of the fast corner was already rising, so the charge of the precharge edge came out at -0.85 fC in place of +0.98 fC. The steady window now closes before the row edge.
+
+## Zero-volt ammeters stopped the energy bench's operating point
+
+The first breakdown of the read energy put four 0 V sources between VDD and the supplies of the control, decoder, write drivers and columns. The operating point then failed through gmin and source stepping on a singular matrix at a cell's middle node, where the undivided circuit converged. Each block now takes its own `{vdd}` source, and the four currents add up to the undivided read within 7 aJ (3.921072 pJ against 3.921079 pJ).
+
+## Read energy stays above 3.5 pJ
+
+The project's budget of 3.5 pJ a read at typical, which leaves the retention mode room inside the plan's 3.8 pJ, is not met. Broken down on the extracted column at typical, the read of 0 took 3.92 pJ: 1.48 pJ in the sixteen sense amplifiers with their Q outputs, 1.35 pJ restoring the read bitlines, 0.57 pJ in the control (0.32 pJ of it driving SAEG) and 0.47 pJ in the decoder. Four changes were tried, each with the energy bench at typical and the read bench at slow:
+
+| Attempt | Read energy at typical | Outcome |
+|---|---|---|
+| SAEG driver of 2/4 um in place of 1/2 um | 0.03 pJ more | dropped |
+| RWL driver of 1/2 um, RWLB sink of 4 um, sink gate stage of 0.3/0.9 um | 0.035 pJ less | only the gate stage kept (0.02 pJ), the others cut into the window at slow |
+| RWL switched off once SAEG has risen, until CLK falls | 3.72 pJ, 0.20 pJ less | kept |
+| Both kept changes together | 3.70 pJ | window 258.4 mV and access 3.51 ns at slow |
+
+The bitline of a read of 0 reaches 45 mV about 1.7 ns after RWL rises at typical, before SAEG, so cutting the row at SAEG cannot shorten its swing there, and the loads outside the columns already take little more than their charging energy. Only a row pulse timed to end before the bitline bottoms out at typical, and after the sense instant at slow, can cut the restore further. In a lumped run of the control and decoder, three long-channel inverters of L = 0.8 um started from the read enable gave an RWL pulse of 1.00 ns at typical and 1.61 ns at slow, against 1.32 ns from RWL to the sense instant at slow. That pulse is not built, and the row stands in `signoff/pending` at 3.70 pJ.
