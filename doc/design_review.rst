@@ -185,3 +185,52 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - Each run reads row 5 and then row 15, the top row of the drawn column, with opposite data,
        and prints the access, window and shift of each row beside the worst of both.
      - ``read`` bench at every corner on the extracted column.
+   * - R18
+     - An isolation AND2 after each column output for the retention mode adds about 4 fF a bit
+       and crowbar current, taking the read from 3.92 pJ to about 4.0 pJ, the limit.
+     - major
+     - The energy bench breaks the read down by block, each block of a generated copy of the
+       array on a supply of its own. RWL now falls once SAEG has risen, and the RWLB sink's gate
+       stage shrank, for 3.70 pJ at typical. The isolation gate itself comes with the retention
+       mode, as a NOR2 in place of the column's output inverter.
+     - ``energy`` bench at typical with its breakdown (control, decoder, write drivers, columns,
+       VREF network), in the datasheet.
+   * - R19
+     - The checkerboard took 45 to 54 CPU minutes at reltol 1e-4, about 263 accepted timepoints
+       and 5.5 Newton iterations each a cycle, and set CI's wall time at 48 to 56 minutes, before
+       the retention mode adds devices and benches.
+     - major
+     - Every bench runs at reltol 1e-3, the checkerboard with steps up to 1 ns and the pattern
+       bench up to 500 ps. The checkerboard then takes 115 accepted timepoints a cycle and half
+       the iterations, with the same read-back words, and the read, offset and vref figures move
+       by less than 1%.
+     - ``doc/simulator_settings.md`` (profile by phase, settings tried, checks against reltol
+       1e-4 on the same netlists), and the CPU time of every bench from CI in the README.
+   * - R21
+     - The model was compared with a column read driven 2 ns before the sense phase, where the
+       macro gives the cell 1.32 ns at slow, so its read-0 window at slow was 714 mV against the
+       macro's 342 mV while the agreement row passed.
+     - major
+     - The model bench runs the read bench's own deck on the whole array, takes the row edge, the
+       sense instant and VREFI from it, sweeps a whole word through the decoder's RWLB sink, and
+       compares RBL - VREFI with every column of rows 5 and 15, both levels and both unselected
+       patterns.
+     - Row ``model_agreement`` at every corner, with the model's and the macro's window of each
+       level side by side in the datasheet, and ``tests/test_margin.py``.
+   * - R22
+     - The datasheet asked for VREF at VDD - 250 mV with no tolerance, so an integrator could not
+       tell how much error the reference may carry.
+     - minor
+     - The read bench takes the VREF level as a parameter, and ``make vref-range`` steps it from
+       VDD - 450 mV to VDD - 100 mV at the five corners. The datasheet gives the range over which
+       the window holds 150 mV at every corner.
+     - ``make vref-range``, recorded in ``doc/vref_range.md`` and the datasheet.
+   * - R28
+     - The plan budgets 3.8 pJ for a read with the retention mode, below the signed-off 3.92 pJ,
+       while the mode only adds energy.
+     - major
+     - The macro's part: a row of the project's own, 3.5 pJ at typical, with the breakdown by
+       block. It reached 3.70 pJ, because 2.60 pJ sit in the drawn columns, and stays pending
+       until a timed RWL pulse cuts the read-0 bitline's restore.
+     - Row ``read_energy_budget`` (pending), ``energy`` bench, and the failure note on the
+       budget.
