@@ -2,7 +2,9 @@ Design review findings
 ======================
 
 The plan of weyrbl was reviewed before any circuit was drawn, again by reading the plan against
-the specification, and a third time once the schematic macro had landed (R9 to R15). Each finding
+the specification, and a third time once the schematic macro had landed (R9 to R15). The reviews of the retention
+mode's plan and of the signed-off macro gave R16 to R29, and the rows below hold those that the
+macro already carries (R18, R19, R21, R22 and the macro's part of R28). Each finding
 below is a concrete case that broke the plan or the circuit, with the fix that the design now
 carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml`` and
 ``signoff/weyrbl_column.toml``, and figures come from the schematic unless a row says otherwise.
