@@ -110,6 +110,8 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.md` |
 | `make vref-sweep` | the VREF divider bench over its Thevenin resistance | datasheet, Driving VREF |
 | `make model-plots` | the margin model at the five corners, its plots and table | datasheet, Read margin against column height |
+| `make read-waveform` | the plot of the macro's read at slow from a model run (`MODEL_RUN`) | datasheet, Read margin against column height |
+| `make vref-range` | the read bench at the five corners with VREF from VDD - 450 mV to VDD - 100 mV in 50 mV steps, and the range over which the sense window holds 150 mV | `doc/vref_range.md`, datasheet, Driving VREF |
 | `make setup-hold` | the bisection of the input registers' setup and hold times | datasheet, Timing |
 | `make leakage-temp` | the leakage bench from -40 to 105 C at the five corners, its plot and table | datasheet, Hold leakage against temperature |
 
@@ -123,7 +125,7 @@ On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minu
 |---|---|
 | `cells/` | One SPICE subcircuit per block, hand-written, and `make_netlists.py`, which types out the regular column and array netlists |
 | `layout/` | The gdstk scripts that draw the bitcell, the sense amplifier and the read column, their drawing helpers, and `rules.py`, the project's own LU.b and wide-metal spacing check |
-| `benches/` | ngspice decks, the shared whole-array harness, the stimulus generator and the post scripts that count read errors and measure the SNM |
+| `benches/` | ngspice decks, the shared whole-array harness and its metered copy for the energy bench, the shared check of the nodes that `.ic` sets, the stimulus generator, the post scripts that count read errors and measure the SNM, the VREF range table and the CPU time report |
 | `model/` | The read-margin model (`margin.py`), the command that makes its block runs (`blocks.py`) with their decks, and its plots |
 | `rtl/` | The March C- BIST controller in SystemVerilog |
 | `tb/` | The cocotb bench of the BIST against a cycle-level model of the array, and its reset test |
@@ -131,5 +133,5 @@ On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minu
 | `design/` | gm/ID and delay table scripts |
 | `signoff/` | The configurations of the macro and of the drawn column, the locked limits and the list of what is still open (`signoff/pending`) |
 | `crossings/` | The configuration of the two passives crossings, which CI does not run |
-| `tests/` | pytest tests of the measurement, stimulus, model, flow report and layout rule scripts, their inputs in `tests/cases/`, and the planted circuit, layout and logic faults |
-| `doc/` | Datasheet, design review table, design failures and plots |
+| `tests/` | pytest tests of the measurement, stimulus, netlist generator, model, VREF range, CPU time, flow report and layout rule scripts, their inputs in `tests/cases/`, and the planted circuit, layout and logic faults |
+| `doc/` | Datasheet, design review table, design failures, simulator settings, the VREF range table and plots |
