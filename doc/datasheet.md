@@ -22,7 +22,7 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
 | Q[15:0] | output | Read data, held until the next read |
-| VREF | input | Reference, VDD - 250 mV, from a source of up to 80 kOhm (see Driving VREF) |
+| VREF | input | Reference, VDD - 250 mV nominal, VDD - 400 mV to VDD - 150 mV from a stiff source, from a source of up to 80 kOhm at nominal (see Driving VREF) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Timing
@@ -102,6 +102,25 @@ VREF reaches the internal node VREFI through a 5 kOhm rppd resistor, and VREFI c
 | 80 kOhm | 257 mV | 259 mV | 246 mV | 263 mV | 257 mV | `make vref-sweep` |
 
 Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The window stays above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grows with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
+
+### VREF level
+
+The read bench was run at the five corners with VREF stepped from VDD - 450 mV to VDD - 100 mV in 50 mV steps from a 50 Ohm source (`make vref-range`, extracted column, on the circuit of commit c8df9fe, whose read path is the one in this datasheet). The worst sense window over the bench's eight reads is:
+
+| VREF | typical | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| VDD - 450 mV | 464 mV | 121 mV | 467 mV | 462 mV | 466 mV |
+| VDD - 400 mV | 414 mV | 171 mV | 417 mV | 413 mV | 416 mV |
+| VDD - 350 mV | 364 mV | 221 mV | 367 mV | 363 mV | 366 mV |
+| VDD - 300 mV | 313 mV | 271 mV | 317 mV | 313 mV | 315 mV |
+| VDD - 250 mV | 263 mV | 258 mV | 267 mV | 262 mV | 265 mV |
+| VDD - 200 mV | 213 mV | 208 mV | 217 mV | 212 mV | 215 mV |
+| VDD - 150 mV | 163 mV | 157 mV | 167 mV | 162 mV | 165 mV |
+| VDD - 100 mV | 113 mV | 107 mV | 116 mV | 112 mV | 114 mV |
+
+The window holds 150 mV at every corner for VREF from VDD - 400 mV to VDD - 150 mV, and by interpolation from about VDD - 420 mV to VDD - 143 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at slow sets the lower edge, because RBL of a read of 0 is still near 0.49 V at the sense instant there. Your reference must therefore stay within about 150 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs (up to 38 mV at 80 kOhm in the table above). Read access moves by at most 0.17 ns over the range. The full tables, with read access, are in `doc/vref_range.md`.
+
+VREF at VDD - 300 mV gives a larger worst window at every corner, 271 mV at slow against 258 mV at VDD - 250 mV, since it balances the two levels at slow. The macro's nominal stays at VDD - 250 mV, because the whole CI run, with the source-impedance rows and the checkerboard, was made there.
 
 ## Hold leakage against temperature
 
