@@ -118,7 +118,7 @@ The read bench was run at the five corners with VREF stepped from VDD - 450 mV t
 | VDD - 150 mV | 163 mV | 157 mV | 167 mV | 162 mV | 165 mV |
 | VDD - 100 mV | 113 mV | 107 mV | 116 mV | 112 mV | 114 mV |
 
-The window holds 150 mV at every corner for VREF from VDD - 400 mV to VDD - 150 mV, and by interpolation from about VDD - 420 mV to VDD - 143 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at slow sets the lower edge, because RBL of a read of 0 is still near 0.49 V at the sense instant there. Your reference must therefore stay within about 150 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs (up to 38 mV at 80 kOhm in the table above). Read access moves by at most 0.17 ns over the range. The full tables, with read access, are in `doc/vref_range.md`.
+The window holds 150 mV at every corner for VREF from VDD - 400 mV to VDD - 150 mV, and by interpolation from about VDD - 420 mV to VDD - 143 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at slow sets the lower edge, because RBL of a read of 0 is still near 0.49 V at the sense instant there. Your reference must therefore stay within about 150 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs (up to 47 mV, at 20 kOhm and fast, in the table above). Read access moves by at most 0.17 ns over the range. The full tables, with read access, are in `doc/vref_range.md`.
 
 VREF at VDD - 300 mV gives a larger worst window at every corner, 271 mV at slow against 258 mV at VDD - 250 mV, since it balances the two levels at slow. The macro's nominal stays at VDD - 250 mV, because the whole CI run, with the source-impedance rows and the checkerboard, was made there.
 
