@@ -58,6 +58,21 @@ The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0,
 
 The offset bench puts the sense amplifier on one RBL with its sixteen cells and on the array's VREFI network, shared with the sense amplifiers of the other fifteen columns. Its mean follows the data of those columns: at typical over 30 samples it is +24 mV when they all read 1 and -27 mV when they all read 0, with a sigma of 5.62 and 5.53 mV (`signoff sim signoff/weyrbl.toml offset --corner typical --at others=0,1`, schematic). The bench runs with the others at 1, the larger sigma. Both means lie well inside the sense window, which is measured before the decision.
 
+### Read energy by block
+
+The energy bench reads an all-1 word and then an all-0 word, and integrates each block's supply current over each 20 ns cycle. Each block of the array sits on a VDD source of its own in a copy of the array that `cells/make_netlists.py` types out from the same code as the macro's netlist, so the blocks add up to the macro's read. The row counts VDD alone, and the VREF network, which draws from the VREF source, is shown apart. Figures in pJ at typical from the CI run of 2b15a51 (extracted column, the other blocks on their schematics).
+
+| Block | Read of 1 | Read of 0 |
+|---|---|---|
+| Control (registers, delay chain, enables, SAEG and PCH_N drive) | 0.62 | 0.60 |
+| Decoder (predecoders, RWL drivers, RWLB sinks) | 0.43 | 0.46 |
+| Write drivers | 0.05 | 0.05 |
+| Columns (sense amplifiers, Q outputs, RBL precharge) | 2.02 | 2.61 |
+| Total from VDD | 3.12 | 3.72 |
+| VREF network, from VREF | 0.0008 | -0.0006 |
+
+A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 1.35 pJ in restoring the read bitlines, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers. The write-enable bus does not switch in a read. Turning RWL off once SAEG has risen saved 0.20 pJ, because a read-0 bitline at typical has already reached about 45 mV before SAEG, and the project's budget of 3.5 pJ is not met yet (see the design failure note on the read energy budget).
+
 ## Read margin against column height
 
 The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells, with the sense instant fixed as in the macro. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, each taken against RBL voltage from a DC sweep of one bitcell, on an RBL capacitance made of the drawn column's foot (precharge, sense input and balance capacitor) and a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
