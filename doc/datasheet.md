@@ -75,35 +75,49 @@ A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (
 
 ## Read margin against column height
 
-The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells, with the sense instant fixed as in the macro. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, each taken against RBL voltage from a DC sweep of one bitcell, on an RBL capacitance made of the drawn column's foot (precharge, sense input and balance capacitor) and a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
+The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, from the macro's row edge to the macro's sense instant. The cell currents are taken against RBL voltage from a DC sweep of a whole word of sixteen cells on one RBL, whose read currents all return through a copy of the decoder's RWLB sink, so each cell sees the bounce that a word read of 0 puts on RWLB. The RBL capacitance is the drawn column's foot (precharge, sense input and balance capacitor) plus a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
 
-Every parameter comes from block runs that the `model` bench makes at the corner, on the schematic bitcell and sense amplifier and the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREF at the sense instant is compared with RBL - VREFI of the extracted column, read in the same bench with the same drivers, for both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
+The `model` bench runs the read bench's own deck on the whole array with the extracted column at the corner, and takes three things from it: the time from RWL crossing VDD/2 to the sense instant, 20 ps before SAEG crosses a tenth of VDD; PCH_N, RWL and RWLB of row 5, which are replayed into the block run that measures the charge of the edges and the delay before the read stack conducts; and VREFI at the sense instant for each data level, since the sixteen latches of a word pull VREFI down on a read of 0 and up on a read of 1, with its spread over the reads as the VREFI error. The other terms come from block runs at the corner on the schematic bitcell, sense amplifier and decoder sink and on the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREFI at the sense instant is compared with RBL - VREFI of every column of the macro's own read, rows 5 and 15, both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
 
 | Term | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Agreement with the extracted column (mV) | 8.9 | 6.1 | 10.1 | 8.3 | 10.6 |
-| Window of a 0, 16 cells (mV) | 945 | 714 | 1068 | 793 | 1070 |
-| Window of a 1, 16 cells (mV) | 272 | 267 | 277 | 269 | 274 |
+| Agreement with the macro's read (mV) | 3.1 | 8.7 | 4.2 | 2.7 | 3.1 |
+| Window of a 0, 16 cells, model / macro (mV) | 917 / 914 | 323 / 321 | 1053 / 1052 | 663 / 662 | 1059 / 1056 |
+| Window of a 1, 16 cells, model / macro (mV) | 264 / 263 | 259 / 258 | 271 / 267 | 263 / 262 | 267 / 265 |
+| RWL to the sense instant in the macro (ns) | 1.934 | 1.330 | 2.106 | 1.847 | 2.153 |
 | RBL capacitance, 16 cells (fF) | 47.5 | 49.6 | 43.9 | 47.6 | 47.4 |
-| Read current at VREF (uA) | 57.7 | 30.4 | 81.9 | 35.1 | 88.2 |
+| Read current at VREF (uA) | 48.2 | 25.7 | 67.4 | 29.6 | 73.2 |
 | Read current sigma (%) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
-| Offset sigma (mV) | 4.88 | 4.77 | 5.47 | 4.50 | 4.99 |
+| Offset sigma (mV) | 4.88 | 4.77 | 5.46 | 4.50 | 4.98 |
 | Systematic offset, others at 0 / 1 (mV) | -26.7 / +24.6 | -17.6 / +20.4 | -32.5 / +22.3 | -21.9 / +25.6 | -34.2 / +27.9 |
 | Input noise estimate (mV rms) | 0.48 | 0.56 | 0.61 | 0.39 | 0.40 |
-| VREFI error (mV) | 10.8 | 14.5 | 10.3 | 10.0 | 11.4 |
-| Margin, 16 cells (mV) | 237 | 233 | 244 | 234 | 234 |
-| Margin, 128 cells (mV) | 220 | 17 | 224 | 71 | 217 |
-| log10 failure per bit, 128 cells | -46.0 | -0.9 | -185.6 | -4.2 | -136.3 |
+| VREFI in the macro on a read of 0 / 1 (V) | 0.9394 / 0.9570 | 0.8277 / 0.8381 | 1.0585 / 1.0761 | 0.8211 / 0.8364 | 1.0597 / 1.0771 |
+| VREFI error (mV) | 2.09 | 3.35 | 1.41 | 1.76 | 2.17 |
+| Margin, 16 cells (mV) | 238 | 235 | 247 | 235 | 236 |
+| Margin, 128 cells (mV) | 177 | -117 | 227 | -20 | 219 |
+| log10 failure per bit, 128 cells | -24.8 | -0.0 | -138.9 | -0.0 | -109.2 |
 
-These figures come from the model, from `make model-plots`, which runs the same `model` bench as CI at the five corners. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length. The remaining agreement error is mostly on reads of 0, where the column's VREFI follows the falling RBL down by 2 to 8 mV through the latch's input pair while the model holds VREFI at VREF.
+| Cells on RBL at slow | Margin of a 0 (mV) | Margin of a 1 (mV) | log10 failure per bit | log10 failure per macro |
+|---|---|---|---|---|
+| 16 | 302 | 235 | -32.3 | -29.9 |
+| 24 | 210 | 232 | -21.4 | -18.8 |
+| 32 | 143 | 230 | -13.3 | -10.6 |
+| 48 | 53 | 228 | -3.5 | -0.6 |
+| 64 | -6 | 226 | -0.2 | 0.0 |
+| 80 | -46 | 225 | -0.0 | 0.0 |
+| 96 | -76 | 224 | -0.0 | 0.0 |
+| 112 | -99 | 223 | -0.0 | 0.0 |
+| 128 | -117 | 223 | -0.0 | 0.0 |
 
-At 16 cells the read of 1 sets the margin at every corner, 233 to 244 mV, and the failure rate is below 1e-300 per bit. A taller column slows the read of 0, because RBL's capacitance grows with the cells while the sense instant stays put. At slow, the worst corner, the read of 0 falls below the read of 1 from 64 cells on, and at 128 cells only 17 mV are left, a failure rate of about 0.1 per bit. The macro's 16 cells therefore leave most of the read-0 swing unused, and a 128-cell column would need a later sense instant or a stronger read stack.
+These figures come from the model, from the `model` bench of the CI run of 2b15a51 at the five corners (`make model-plots` runs the same bench and script). The agreement is 2.7 to 8.7 mV, and the model's window of each level lies within 4 mV of the macro's own at every corner. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length.
+
+At 16 cells the read of 1 sets the margin at every corner, 235 to 247 mV. A taller column slows the read of 0, because RBL's capacitance grows with the cells while the sense instant stays put. At slow, the worst corner, the read of 0 falls below the read of 1 between 16 and 24 cells, 53 mV are left at 48 cells (a failure rate of about 3e-4 per bit) and a column of 64 cells or more reads 0 wrongly. The macro's 16 cells leave a read-0 window of 321 mV at slow, and a column of 32 cells or more would need a later sense instant or a stronger read stack.
 
 ![Predicted margin and failure rate against column height at slow](img/model_margin.png)
 
-![Read of the extracted column at slow, from the model bench](img/read_waveform.png)
+![The macro's read at slow, from the model bench](img/read_waveform.png)
 
-The read waveform is the `model` bench's column read at slow: row 5 rises at 6.2 ns, SAEG at 8.1 ns, and the sense instant is 20 ps before SAEG crosses VDD/2. RBL of a read of 0 is 119 mV there, 708 mV under VREFI. Q of the read of 1 stays high because the latch starts at 1 in that run. Both plots are drawn by `make model-plots` (`model/plot_margin.py`).
+The read waveform is the macro's own read at slow, column 0 of the whole array with the extracted column, from the `model` bench of the same CI run (`make read-waveform MODEL_RUN=...`). Both reads are drawn on the time of their own cycle, a read of 0 from row 5 and a read of 1 from row 15 of the same run. RWL crosses VDD/2 1.33 ns before the sense instant, and RBL of the read of 0 is about 0.5 V there, 321 mV under VREFI. RWL falls about 0.7 ns after SAEG rises at slow, and RBL of the read of 0 stops near 0.1 V.
 
 ## Driving VREF
 
