@@ -31,14 +31,15 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 |---|---|---|---|---|---|---|
 | Clock period | 20 ns (50 MHz), 50% duty | | | | | all whole-array benches |
 | SAE after CLK rises | 3.0 ns | | | | | all whole-array benches |
-| Clock to Q, CLK at the pin to Q, VDD/2 | 4.33 ns | 5.26 ns | 4.05 ns | 4.55 ns | 4.03 ns | `read`, extracted column |
-| Read access, RWL at its driver to Q | 3.20 ns | 3.47 ns | 3.11 ns | 3.26 ns | 3.14 ns | `read`, extracted column |
+| Clock to Q, CLK at the pin to Q, VDD/2 | 4.33 ns | 5.29 ns | 4.03 ns | 4.57 ns | 4.02 ns | `read`, extracted column |
+| Read access, RWL at its driver to Q | 3.19 ns | 3.49 ns | 3.11 ns | 3.31 ns | 3.14 ns | `read`, extracted column |
+| RWL falls after SAEG rises | about 0.36 ns | about 0.7 ns | | | | `energy` waveform at typical, `model` bench's read at slow |
 | Setup of A, D, RE, WE before CLK | 0.088 ns | 0.144 ns | 0.059 ns | 0.102 ns | 0.074 ns | `make setup-hold`, schematic |
 | Hold of A, D, RE, WE after CLK | -0.027 ns | -0.047 ns | -0.020 ns | -0.042 ns | -0.020 ns | `make setup-hold`, schematic |
 
-Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from `signoff sim signoff/weyrbl.toml read` at the five corners on the commit that added the measure. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
+Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run of 2b15a51 at the five corners. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
 
-Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
+Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, which left the registers and their clock as they were, and were not run again. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
 
