@@ -39,7 +39,7 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 
 Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run of 2b15a51 at the five corners. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
 
-Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, which left the registers and their clock as they were, and were not run again. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
+Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, which left the registers and their clock inverter as they were and added one 0.3 um gate to CLK, and were not run again. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
 
