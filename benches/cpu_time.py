@@ -28,20 +28,21 @@ def run_seconds(folder):
 
 
 def run_folders(root):
-    folders = sorted(log.parent for log in Path(root).rglob("run.log"))
+    logs = [log for name in ("run.log", "command.log") for log in Path(root).rglob(name)]
+    folders = sorted({log.parent for log in logs})
     if not folders:
-        raise SystemExit(f"cpu_time: no run.log under {root}")
+        raise SystemExit(f"cpu_time: no run.log or command.log under {root}")
     return folders
 
 
 def longest(root):
     folders = run_folders(root)
-    times = {folder / "run.log": run_seconds(folder) for folder in folders}
+    times = {folder: run_seconds(folder) for folder in folders}
     timed = {log: seconds for log, seconds in times.items() if seconds is not None}
     if not timed:
-        raise SystemExit(f"cpu_time: no analysis time in {len(folders)} logs under {root}")
-    log = max(timed, key=timed.get)
-    return log, timed[log], len(folders) - len(timed)
+        raise SystemExit(f"cpu_time: no analysis time in {len(folders)} run folders under {root}")
+    folder = max(timed, key=timed.get)
+    return folder, timed[folder], len(folders) - len(timed)
 
 
 def by_bench(root):
@@ -61,11 +62,11 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         raise SystemExit("usage: cpu_time.py FOLDER")
     root = Path(sys.argv[1])
-    log, seconds, untimed = longest(root)
+    folder, seconds, untimed = longest(root)
     benches = by_bench(root)
     for bench, (total, runs) in benches.items():
         print(f"{bench}: {total / 60:.1f} CPU minutes in {runs} runs")
     print(f"all benches: {sum(total for total, _ in benches.values()) / 60:.1f} CPU minutes")
-    print(f"longest simulation: {seconds / 60:.1f} CPU minutes in {log.parent}")
+    print(f"longest run: {seconds / 60:.1f} CPU minutes in {folder}")
     if untimed:
-        print(f"{untimed} logs carry no analysis time")
+        print(f"{untimed} run folders carry no analysis time")

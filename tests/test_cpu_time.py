@@ -21,8 +21,8 @@ def test_longest_is_picked_in_both_orders(tmp_path, order):
     values = {1: (12.5,), 2: (30.0, 40.0)}
     for name in order:
         make_log(tmp_path / f"run{name}", *values[name])
-    log, seconds, untimed = cpu_time.longest(tmp_path)
-    assert log.parent.name == "run2"
+    folder, seconds, untimed = cpu_time.longest(tmp_path)
+    assert folder.name == "run2"
     assert seconds == pytest.approx(70.0)
     assert untimed == 0
 
@@ -58,13 +58,14 @@ def test_bench_totals_add_corners_in_both_orders(tmp_path, order):
 
 def test_command_deck_logs_count_with_their_run(tmp_path):
     folder = tmp_path / "macro" / "spec" / "model" / "typical"
-    make_log(folder)
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model: running macro_read.sp\n")
     (folder / "macro_read.log").write_text("Total analysis time (seconds) = 120.0\n")
     (folder / "post.log").write_text("bit_errors = 0\n")
     totals = cpu_time.by_bench(tmp_path)
     assert totals == {"macro/model": (pytest.approx(120.0), 1)}
-    log, seconds, untimed = cpu_time.longest(tmp_path)
-    assert seconds == pytest.approx(120.0) and untimed == 0
+    folder, seconds, untimed = cpu_time.longest(tmp_path)
+    assert folder.name == "typical" and seconds == pytest.approx(120.0) and untimed == 0
 
 
 def test_report_lists_every_bench(tmp_path):
