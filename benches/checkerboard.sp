@@ -10,11 +10,12 @@ rref vref_source vref 50
 .control
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xarr.saeg)
-* The step may grow to 1 ns between edges. Runs stopped on 'timestep too small' at quiet nodes (the
+* The step may grow to 500 ps between edges. With 1 ns the run stopped on 'timestep too small' at
+* the clock source once RWL was cut at SAEG. Runs stopped on 'timestep too small' at quiet nodes (the
 * clock buffer's input and inner node) while the bench flops came out of reset, so the voltage
 * tolerance is 10 uV, far below a bit.
 option vntol=1e-5
-tran 50p 1345n 0 1n
+tran 50p 1345n 0 500p
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -202,9 +202,9 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        and 5.5 Newton iterations each a cycle, and set CI's wall time at 48 to 56 minutes, before
        the retention mode adds devices and benches.
      - major
-     - Every bench runs at reltol 1e-3, the checkerboard with steps up to 1 ns and the pattern
-       bench up to 500 ps. The checkerboard then takes 115 accepted timepoints a cycle and half
-       the iterations, with the same read-back words, and the read, offset and vref figures move
+     - Every bench runs at reltol 1e-3, the checkerboard and the pattern bench with steps up to
+       500 ps. The checkerboard then takes about 128 accepted timepoints a cycle and half the
+       iterations, with the same read-back words, and the read, offset and vref figures move
        by less than 1%.
      - ``doc/simulator_settings.md`` (profile by phase, settings tried, checks against reltol
        1e-4 on the same netlists), and the CPU time of every bench from CI in the README.

@@ -23,15 +23,17 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/weyrbl.toml` and `signoff/weyrbl_column.toml` in the CI run of `.ci/run` on a fresh clone of commit c7799ea with an empty HOME (the run of ad335c0 before it gave the same tables). The macro's configuration ended SIGNOFF PASS, and the column's SIGNOFF OPEN on the one row that stands in `signoff/pending` with a reason that starts with 'tool:'. signoff's kind "models" prints "met on the schematic" for every simulated figure of the macro's configuration, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Read energy and hold leakage are harder on the extraction, which carries the column's real wiring, than on the schematic with estimated loads that their titles name. The hold SNM, the offset and the model's offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, and the model rows from `model/margin.py` on block runs at each corner.
+The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit 2b15a51 with an empty HOME. That run did not pass. Its checkerboard stopped at 126 ns on 'timestep too small' at the bench's clock source, with the checkerboard deck's step of up to 1 ns that had passed on the netlists before RWL was cut at SAEG, so signoff ended SIGNOFF FAIL and the column's configuration and the planted faults did not run. The checkerboard deck now takes steps of up to 500 ps, and on the netlists of that run, from the run's own deck with that step and ngspice alone, it read every bit right (0 bit errors, 21.1 CPU minutes), which the table's first row gives. Every other row of the specification was met, and the project's read energy budget of 3.5 pJ was missed at 3.72 pJ, which stands in `signoff/pending`.
+
+signoff's kind "models" prints "met on the schematic" for every simulated figure, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. The hold SNM and offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, the model rows from `model/margin.py` on block runs and the macro's own read at each corner, and the layout rule row from `layout/rules.py` on the column's GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
+| Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic, in the run named above |
 | A written pattern and its inverse read back at every corner, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Read access, RWL to latched data (extracted) | at most 6 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic |
-| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 258.52 | mV | slow | 258.52 | 267.46 | met on the schematic |
-| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.019904 | mV | fast | 0.019904 | 0.019904 | met on the schematic |
+| Read access, RWL to latched data (extracted) | at most 6 | 3.4907 | ns | slow | 3.1073 | 3.4907 | met on the schematic |
+| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 258.12 | mV | slow | 258.12 | 266.84 | met on the schematic |
+| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.021 | mV | fast | 0.021 | 0.021 | met on the schematic |
 | BIST routed in sg13g2_stdcell, router violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 | 10.412 | ns | typical | 10.412 | 10.412 | met |
 | BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1727 | ns | typical | 0.1727 | 0.1727 | met |
@@ -39,29 +41,22 @@ The tables are the `spec/table.md` files that `signoff run` wrote for `signoff/w
 | On-chip variation derate that the slack rows are timed with | at least 5 | 5 | % | typical | 5 | 5 | met |
 | March BIST against the cycle-level array stub, failed tests | at most 0 | 0 |  | typical | 0 | 0 | met |
 | BIST reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Read-margin model against the extracted column at the sense instant | at most 20 | 10.56 | mV | fs | 6.1414 | 10.56 | met on the schematic |
-| Read energy per 16-bit word at typical (schematic) | at most 4 | 3.9211 | pJ | typical | 3.9211 | 3.9211 | met on the schematic |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.92894 | nA | fast temp=25 | 0.92894 | 0.92894 | met on the schematic |
+| Read-margin model against the extracted column at the sense instant | at most 20 | 8.707 | mV | slow | 2.7435 | 8.707 | met on the schematic |
+| Read energy per 16-bit word at typical (schematic) | at most 4 | 3.7163 | pJ | typical | 3.7163 | 3.7163 | met on the schematic |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.91194 | nA | fast temp=25 | 0.91194 | 0.91194 | met on the schematic |
 | Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
-| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4581 | mV | fast, sigma of 30 samples | 5.3104 | 6.4581 | met on the schematic |
-| Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4669 | ns | slow | 3.1067 | 3.4669 | met on the schematic (stretch) |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 15.146 | nA | fast | 15.146 | 15.146 | met on the schematic (stretch) |
+| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4519 | mV | fast, sigma of 30 samples | 5.3294 | 6.4519 | met on the schematic |
+| Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4907 | ns | slow | 3.1073 | 3.4907 | met on the schematic (stretch) |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.836 | nA | fast | 14.836 | 14.836 | met on the schematic (stretch) |
 | A written pattern and its inverse read back at fast, 1.08 V and 105 C, bit errors | at most 0 | 0 |  | fast vdd=1.08 | 0 | 0 | met on the schematic |
-| Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 230.22 | mV | fast | 230.22 | 242.96 | met on the schematic |
-| Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities (model) | at most 10 | 5.4663 | mV | fast | 4.4981 | 5.4663 | met on the schematic |
+| Read energy per 16-bit word at typical, the project's budget under the 4 pJ row (extracted) | at most 3.5 | 3.7163 | pJ | typical | 3.7163 | 3.7163 | missed on the schematic |
+| Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 229.74 | mV | fast | 229.74 | 242.47 | met on the schematic |
+| Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities (model) | at most 10 | 5.4615 | mV | fast | 4.4981 | 5.4615 | met on the schematic |
+| LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 
-The three planted faults were caught in the same run: `bitcell_pullup_gate` by the hold SNM row (108.5 mV at slow and -40 C), `sense_pair_width` by the model's offset row (12.6 to 13.5 mV at every corner), and `bist_march_order` by the BIST bench (13 failed tests). The layout fault `column_precharge_via` failed the column's LVS.
+The planted faults were last caught in the CI run of c7799ea: `bitcell_pullup_gate` by the hold SNM row, `sense_pair_width` by the model's offset row, `bist_march_order` by the BIST bench and `column_precharge_via` by the column's LVS. In this change `sense_pair_width` was run again by hand on a copy with the new model, and gave 12.9 mV at typical against the 10 mV row. The column's own configuration (DRC, LVS and the extracted column read at fast and 105 C) passed on its own before the layout rule row moved to the macro's configuration (`signoff run` on a copy with the layout rule row moved out, SIGNOFF PASS, shift 0.014 mV).
 
-The column's own configuration judges the drawn column alone: zero DRC errors in the kit's main and extra rules, an LVS match, and the extracted column read at the fast corner and 105 C.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Extracted column, bitline shift at the sense instant between unselected cells all at 0 and all at 1, fast and 105 C | at most 15 | 0.014 | mV | fast | 0.014 | 0.014 | met |
-| LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 |  |  |  |  |  | not measured |
-
-signoff does not measure the last row, because it runs a command bench only where the command reads a netlist, and the row stands in `signoff/pending` with that reason. In the same CI run `make layout-rules` measured the column's GDS with `layout/rules.py` and printed `rule_violations = 0`, and DRC with the kit's main and extra rules found nothing.
-
-The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit (`weyrbl_column.area_um2` of that run). What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
+The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
 
 ## Ports
 
@@ -85,7 +80,8 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
 | RWL rises at its driver | about 1.3 ns | read, typical, extracted column |
-| Q valid | 4.33 ns, 5.26 ns at slow (read access from RWL 3.20 ns, 3.47 ns at slow) | read, extracted column |
+| Q valid | 4.33 ns, 5.29 ns at slow (read access from RWL 3.19 ns, 3.49 ns at slow) | read, extracted column |
+| RWL falls, once SAEG has risen | about 0.36 ns after SAEG at typical, 0.7 ns at slow | energy and model benches, extracted column |
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
@@ -117,7 +113,21 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-On 8 cores that CI run took 2871 s (48 minutes) of wall time, inside the 60-minute bound and past the 30-minute aim, and the run of ad335c0 on the same machine took 3378 s. Its longest simulation, the checkerboard at typical, took 44.6 CPU minutes (53.9 in the earlier run), past the plan's budget of 20, because the extracted column and the tighter settings that the failure note on 'timestep too small' describes (reltol 1e-4, a step of at most 500 ps) cost 2.4 to 2.9 times the 18.9 CPU minutes of the schematic checkerboard at reltol 1e-3. The checkerboard starts first and sets the wall time, and the planted faults then take about a minute.
+Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
+
+| Bench | Before, CI run of eabb1b2 (reltol 1e-4) | After, CI run of 2b15a51 (reltol 1e-3) |
+|---|---|---|
+| checkerboard | 48 | 21.1 in its own run at 500 ps (see Results) |
+| pattern, six runs | about 89 | 38.8 |
+| offset, 150 samples | about 70 | 92.0 |
+| read, five corners | at least 15 | 38.6 |
+| vref, five corners | about 38 | 15.3 |
+| model, five corners | about 10 | 43.8, now with the macro's own read |
+| energy | | 3.4 |
+| leakage, two runs | | 1.5 |
+| all benches | about 293 | 256.8 |
+
+The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 took 2240 s of wall time on 8 cores without the checkerboard, the planted faults and the column's configuration, and three checkerboard runs of up to 25 minutes shared the machine with its last 19 minutes, which inflates its offset, vref and model figures. On the netlists of eabb1b2 the whole checkerboard took 21.7 CPU minutes at the new settings against 41.8 at the old (`/usr/bin/time`, other simulations beside it). CI within 30 minutes is therefore not shown yet: with the checkerboard started first, the total of about 260 core-minutes over 8 cores puts it near 33 minutes, and the offset bench, 150 short runs, is now the largest share.
 
 ## Layout of the repository
 

@@ -116,3 +116,7 @@ The project's budget of 3.5 pJ a read at typical, which leaves the retention mod
 | Both kept changes together | 3.70 pJ | window 258.4 mV and access 3.51 ns at slow |
 
 The bitline of a read of 0 reaches 45 mV about 1.7 ns after RWL rises at typical, before SAEG, so cutting the row at SAEG cannot shorten its swing there, and the loads outside the columns already take little more than their charging energy. Only a row pulse timed to end before the bitline bottoms out at typical, and after the sense instant at slow, can cut the restore further. In a lumped run of the control and decoder, three long-channel inverters of L = 0.8 um started from the read enable gave an RWL pulse of 1.00 ns at typical and 1.61 ns at slow, against 1.32 ns from RWL to the sense instant at slow. That pulse is not built, and the row stands in `signoff/pending` at 3.70 pJ.
+
+## Checkerboard stopped at the clock source with steps of 1 ns
+
+The checkerboard at reltol 1e-3 with steps of up to 1 ns read every bit right on the netlists of eabb1b2, but once RWL was cut at SAEG the CI run of 2b15a51 stopped it at 126 ns on 'timestep too small' at the node between the bench's 50 Ohm clock source and its clock buffer. The same deck with steps of up to 500 ps and of up to 200 ps ran to the end on the new netlists with 0 bit errors (21.1 and 23.9 CPU minutes), and the deck now takes 500 ps, the step that had also passed on the old netlists.

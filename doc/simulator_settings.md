@@ -1,6 +1,6 @@
 # Simulator settings
 
-Every bench of `signoff/weyrbl.toml` runs with reltol 1e-3, gear integration and the KLU solver. The whole-array decks add a voltage tolerance of 10 uV and a maximum step of 1 ns (checkerboard), 500 ps (pattern) or 100 ps (read, energy, vref). This page gives the profile of the checkerboard that led there and the runs that check the settings against the earlier reltol of 1e-4.
+Every bench of `signoff/weyrbl.toml` runs with reltol 1e-3, gear integration and the KLU solver. The whole-array decks add a voltage tolerance of 10 uV and a maximum step of 500 ps (checkerboard and pattern) or 100 ps (read, energy, vref). This page gives the profile of the checkerboard that led there and the runs that check the settings against the earlier reltol of 1e-4.
 
 ## Where the checkerboard's time goes
 
@@ -25,8 +25,8 @@ Each trial ran the first 475 ns of the checkerboard (24 cycles) at typical, with
 | Setting | Timepoints | Rejected | Iterations | Outcome |
 |---|---|---|---|---|
 | reltol 1e-4, steps up to 500 ps (earlier) | 7,504 | 1,708 | 28,234 | reference |
-| reltol 1e-3, steps up to 500 ps | 3,347 | 415 | 14,308 | whole run: same read-back bits |
-| reltol 1e-3, steps up to 1 ns | 3,067 | 438 | 13,649 | whole run: same read-back bits, taken |
+| reltol 1e-3, steps up to 500 ps | 3,347 | 415 | 14,308 | whole run: same read-back bits, taken |
+| reltol 1e-3, steps up to 1 ns | 3,067 | 438 | 13,649 | whole run: same read-back bits, but stopped on the final netlists (see below) |
 | reltol 1e-3, sparse solver | 3,350 | 416 | 14,401 | 27% more time a step than KLU |
 | reltol 1e-3, abstol 1e-10 A | 3,351 | 418 | 13,965 | no fewer steps |
 | reltol 1e-3, trapezoidal | 2,599 | 199 | 12,078 | flipped a cell before (see failures) |
@@ -53,3 +53,5 @@ The checks ran on the same netlists (commit eabb1b2, extracted column), once wit
 The pattern deck, with reltol 1e-3 and steps up to 500 ps, read every bit right at typical, slow, fast, sf and fs, and at fast and at typical with a 1.08 V supply. The read access moves most, because the latch's decision sits at the end of a step that the looser tolerance lets grow.
 
 CPU time of the whole checkerboard on this machine, measured with `/usr/bin/time` while other simulations ran beside it: 41.8 minutes at reltol 1e-4 with steps up to 500 ps, 21.7 minutes at reltol 1e-3 with steps up to 500 ps, and 22.8 minutes (43,337 iterations) at reltol 1e-3 with steps up to 1 ns. The two loose runs differ by less than the load of the machine moves them.
+
+Once RWL was cut at SAEG (commit c8df9fe), the checkerboard with steps up to 1 ns stopped at 126 ns on 'timestep too small' at the bench's clock source, in the CI run of 2b15a51. On those netlists, run by ngspice alone from that run's deck, steps up to 500 ps and up to 200 ps both read every bit right, in 21.1 and 23.9 CPU minutes. The deck now takes steps up to 500 ps.
