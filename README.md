@@ -115,7 +115,7 @@ The array benches set and check cell nodes by the extracted column's flat names 
 
 Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
 
-| Bench | Before, CI run of eabb1b2 (reltol 1e-4) | After, CI run of 2b15a51 (reltol 1e-3) |
+| Bench, analysis minutes | Before, CI run of eabb1b2 (reltol 1e-4) | After, CI run of 2b15a51 (reltol 1e-3) |
 |---|---|---|
 | checkerboard | 48 | 21.1 in its own run at 500 ps (see Results) |
 | pattern, six runs | about 89 | 38.8 |
