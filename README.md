@@ -117,7 +117,7 @@ Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the 
 
 | Bench, analysis minutes | Before, CI run of eabb1b2 (reltol 1e-4) | After, CI run of 2b15a51 (reltol 1e-3) |
 |---|---|---|
-| checkerboard | 48 | 21.1 in its own run at 500 ps (see Results) |
+| checkerboard | 48 | 21.1 in its own run at 500 ps (see Results), 23.2 in the CI run of ea0028b with 0 bit errors |
 | pattern, six runs | about 89 | 38.8 |
 | offset, 150 samples | about 70 | 92.0 |
 | read, five corners | at least 15 | 38.6 |
