@@ -30,8 +30,19 @@ layout-rules: layout
 	python3 layout/rules.py build/layout/weyrbl_column.gds weyrbl_column | tee build/layout/rules.log
 	grep -qx 'rule_violations = 0' build/layout/rules.log
 
+# The other configurations run beside the macro's, which takes the longest, and their logs are
+# printed once it ends.
+MAIN_CONFIG := signoff/weyrbl.toml
+OTHER_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build
+	pids=""; for config in $(OTHER_CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OTHER_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # one bench at one corner
 bench: layout

@@ -30,11 +30,24 @@ xclockd CLKDN CLKD VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xread_n CLKD REQ READN VDD VSS weyrbl_nand2 wn=0.6u wp=0.6u
 xread READN READ VDD VSS weyrbl_inv wn=0.3u wp=0.6u
 
+* row pulse timer
+* RDEN falls once TIMER has crossed its detector, or once SAEG has risen if that comes first, and
+* stays low until CLK falls. A read of 0 then stops its bitline about half-way down at typical
+* rather than at VSS, which took the read from 3.72 to 3.44 pJ. TIMER is discharged by two copies
+* of the cell's read stack, so the pulse follows the cells' current where an inverter chain ran
+* ahead of them at sf. Two stacks halve the spread of one stack's mismatch, and the 4 um capacitor
+* leaves a read of 0 at least 202 mV under VREFI at the row's fall (sf).
+xtimer_precharge TIMER RDEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+xtimer_access0 TIMER RDEN TIMER_MID0 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.02e-13 as=6.6e-14 pd=1.28u ps=0.74u
+xtimer_stack0 TIMER_MID0 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=6.6e-14 as=1.02e-13 pd=0.74u ps=1.28u
+xtimer_access1 TIMER RDEN TIMER_MID1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.02e-13 as=6.6e-14 pd=1.28u ps=0.74u
+xtimer_stack1 TIMER_MID1 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=6.6e-14 as=1.02e-13 pd=0.74u ps=1.28u
+xtimer_cap TIMER VSS cap_cmim w=4u l=4u
+xtimer_detect TIMER TIMED VDD VSS weyrbl_inv wn=0.3u wp=0.3u
+xtimer_out TIMED TIMEDN VDD VSS weyrbl_inv wn=0.3u wp=0.6u
+
 * row enable, 16 row gates
-* RDEN falls once SAEG has risen and stays low until CLK falls. The row then draws no read
-* current for the rest of the cycle and is off well before the precharge turns on, which took
-* 0.20 pJ off the 3.92 pJ read at typical (energy bench, extracted column).
-xsensed_n SENSEN ROWON SENSED VDD VSS weyrbl_nand2 wn=0.3u wp=0.3u
+xsensed_n SENSEN TIMEDN ROWON SENSED VDD VSS weyrbl_nand3 wn=0.45u wp=0.3u
 xrowon_n CLK SENSED ROWON VDD VSS weyrbl_nand2 wn=0.3u wp=0.3u
 xrow_n REQ ROWON CLKD ROWN VDD VSS weyrbl_nand3 wn=0.9u wp=0.6u
 xrow ROWN RDEN VDD VSS weyrbl_inv wn=0.6u wp=1.2u

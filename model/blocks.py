@@ -222,7 +222,8 @@ def coupling(folder, env, macro):
                                [(".include row_edges.spice", f".include {folder / 'row_edges.spice'}")]))
     precharge, row = (float(value) for value in lines_starting(text, "coupling", 2)[0])
     delay = float(lines_starting(text, "stack", 1)[0][0])
-    return {"coupling_charge": precharge + row, "stack_delay": delay}
+    stop = float(lines_starting(text, "stop", 1)[0][0])
+    return {"coupling_charge": precharge + row, "stack_delay": delay, "stop_delay": stop}
 
 
 def stepped_runs(folder, env, netlist_text, cell, nets, deck_name, word):
@@ -333,10 +334,12 @@ foreach run 1 2 3 4
     let row_at = -1
     let rwlb_at = -1
     let sense_start = -1
+    let row_fall_at = -1
     meas tran row_at when v(xarr.rwl$row)=$&vhalf rise=1 from=$&from
+    meas tran row_fall_at when v(xarr.rwl$row)=$&vhalf fall=1 from=$&from
     meas tran rwlb_at when v(xarr.rwlb$row)=$&vhalf fall=1 from=$&from
     meas tran sense_start when v(xarr.saeg)=$&vsaeg rise=$read from=20n
-    if row_at lt 0 or rwlb_at lt 0 or sense_start lt 0
+    if row_at lt 0 or row_fall_at lt 0 or rwlb_at lt 0 or sense_start lt 0
       echo "model: an edge of read $read in run $run is missing"
       quit 1
     end
@@ -347,7 +350,7 @@ foreach run 1 2 3 4
     meas tran vref_at find v(vref) at=$&sense_at
     meas tran vrefi_at find v(xarr.vrefi) at=$&sense_at
     meas tran sink_at find v(xarr.rwlb$row) at=$&sense_at
-    echo "macro_edge $run $read $&row_at $&rwlb_at $&sense_at $&vref_at $&vrefi_at $&sink_at"
+    echo "macro_edge $run $read $&row_at $&rwlb_at $&sense_at $&vref_at $&vrefi_at $&sink_at $&row_fall_at"
     foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let rbl_at = -10
       meas tran rbl_at find v(xarr.xcol{$column}.rbl) at=$&sense_at
@@ -374,11 +377,12 @@ def macro_deck(cells):
 def macro_results(text):
     """Row edges, sense instants and levels of the macro's eight reads, from its printed lines."""
     reads = {}
-    for run, read, row_at, rwlb_at, sense_at, vref, vrefi, rwlb in lines_starting(text, "macro_edge", 8):
+    for run, read, row_at, rwlb_at, sense_at, vref, vrefi, rwlb, row_fall_at in lines_starting(text, "macro_edge", 9):
         stored, unselected = divmod(int(run) - 1, 2)
         reads[(int(run), int(read))] = {
             "row": MACRO_ROWS[int(read)], "stored": stored if read == "1" else 1 - stored,
-            "unselected": unselected, "row_at": float(row_at), "rwlb_at": float(rwlb_at),
+            "unselected": unselected, "row_at": float(row_at), "row_fall_at": float(row_fall_at),
+            "rwlb_at": float(rwlb_at),
             "sense_at": float(sense_at), "vref": float(vref), "vrefi": float(vrefi), "rwlb": float(rwlb),
             "rbl": {}}
     for run, read, column, rbl in lines_starting(text, "macro_rbl", 4):

@@ -106,7 +106,7 @@ def macro_read(read):
     """One read of the macro: its row, data, edges, reference and the bitline of every column."""
     entry = {"row": int(read["row"]), "stored": int(read["stored"]), "unselected": int(read["unselected"]),
              "rbl": [float(value) for value in read["rbl"]]}
-    names = ("row_at", "rwlb_at", "sense_at", "vref", "vrefi", "rwlb")
+    names = ("row_at", "row_fall_at", "rwlb_at", "sense_at", "vref", "vrefi", "rwlb")
     for name in names:
         entry[name] = float(read[name])
     values = [entry[name] for name in names] + entry["rbl"]
@@ -116,6 +116,8 @@ def macro_read(read):
         raise BlockResultError("a macro read misses a column")
     if not entry["row_at"] < entry["sense_at"]:
         raise BlockResultError("the macro senses before its row line rises")
+    if not entry["row_at"] < entry["row_fall_at"]:
+        raise BlockResultError("the macro's row line falls before it rises")
     return entry
 
 
@@ -133,6 +135,7 @@ class Blocks:
     cap_selected: np.ndarray
     coupling_charge: float
     stack_delay: float
+    stop_delay: float
     integration_time: float
     offset_nominal: float
     offset_sensitivity: dict
@@ -158,6 +161,7 @@ class Blocks:
                 cap_selected=np.array(data["cap_selected"], dtype=float),
                 coupling_charge=float(data["coupling_charge"]),
                 stack_delay=float(data["stack_delay"]),
+                stop_delay=float(data["stop_delay"]),
                 integration_time=float(data["integration_time"]),
                 offset_nominal=float(data["offset_nominal"]),
                 offset_sensitivity={k: float(v) for k, v in data["offset_sensitivity"].items()},
@@ -197,8 +201,9 @@ class Blocks:
         if reads != sorted((row, stored, unselected) for row in MACRO_ROWS
                            for stored in (0, 1) for unselected in (0, 1)):
             raise BlockResultError("the macro read misses a row, a stored level or an unselected pattern")
-        if not 0 <= self.stack_delay < min(read["sense_at"] - read["row_at"] for read in self.macro):
-            raise BlockResultError("the read stack does not turn on between the row edge and the sense instant")
+        if not 0 <= self.stack_delay < min(min(read["sense_at"], read["row_fall_at"] + self.stop_delay)
+                                           - read["row_at"] for read in self.macro):
+            raise BlockResultError("the read stack does not turn on between the row edge and the end of the read")
 
     def cell_capacitance(self, level):
         """RBL capacitance that one cell adds, with its share of the line."""
@@ -215,9 +220,18 @@ class Blocks:
         """The macro's time from RWL crossing VDD/2 to the sense instant."""
         return float(np.mean([read["sense_at"] - read["row_at"] for read in self.macro]))
 
+    def row_width(self):
+        """The macro's RWL pulse, from its rising to its falling crossing of VDD/2."""
+        return float(np.mean([read["row_fall_at"] - read["row_at"] for read in self.macro]))
+
     def sense_interval(self):
-        """Time from the read stack's turn-on, a stack delay after the macro's RWL edge, to the sense instant."""
-        return self.row_to_sense() - self.stack_delay
+        """Time over which the read stack draws, from its turn-on to the sense instant or the row's fall.
+
+        The stack turns on a stack delay after the macro's RWL edge and stops a stop delay after its
+        falling edge. Where the row pulse ends before the sense instant, RBL holds its level from
+        then on.
+        """
+        return min(self.row_to_sense(), self.row_width() + self.stop_delay) - self.stack_delay
 
     def reference_level(self, stored):
         """VREFI at the macro's sense instants of one data level.
@@ -302,6 +316,7 @@ def evaluate(blocks):
         "macro_window": {str(stored): min((2 * stored - 1) * value for unselected in (0, 1)
                                           for value in macro_levels[(stored, unselected)]) for stored in (0, 1)},
         "row_to_sense": blocks.row_to_sense(),
+        "row_width": blocks.row_width(),
         "reference_level": {str(stored): value for stored, value in reference.items()},
         "bitline_capacitance": blocks.bitline_capacitance(blocks.vdd, DRAWN_HEIGHT),
         "cell_capacitance": blocks.cell_capacitance(blocks.vdd),
@@ -319,6 +334,7 @@ def evaluate(blocks):
 def macro_terms(result):
     """The terms that come from the macro's read, for the printout."""
     return [f"row edge to sense instant {1e9 * result['row_to_sense']:.3f} ns, RWL at VDD/2 to 20 ps before SAEG",
+            f"row pulse {1e9 * result['row_width']:.3f} ns, RWL at VDD/2 rising to falling",
             f"VREFI at the sense instant {result['reference_level']['0']:.4f} V on a read of 0 and "
             f"{result['reference_level']['1']:.4f} V on a read of 1, error {1e3 * result['reference_error']:.2f} mV",
             f"RBL - VREFI of {sum(len(values) for values in result['macro_levels'].values())} column reads "
@@ -334,6 +350,7 @@ def figures(result):
         "macro_window0_mv": 1e3 * result["macro_window"]["0"],
         "macro_window1_mv": 1e3 * result["macro_window"]["1"],
         "row_to_sense_ns": 1e9 * result["row_to_sense"],
+        "row_width_ns": 1e9 * result["row_width"],
         "shift_mv": 1e3 * max(level["shift"] for level in drawn["levels"].values()),
         "rbl_capacitance_ff": 1e15 * result["bitline_capacitance"],
         "cell_capacitance_ff": 1e15 * result["cell_capacitance"],

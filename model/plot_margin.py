@@ -38,6 +38,7 @@ def table(results):
         ("Window of a 1, 16 cells, model / macro (mV)",
          lambda r: (1e3 * r["heights"]["16"]["levels"]["1"]["window"], 1e3 * r["macro_window"]["1"]), "{:.0f} / {:.0f}"),
         ("RWL to the sense instant in the macro (ns)", lambda r: 1e9 * r["row_to_sense"], "{:.3f}"),
+        ("RWL pulse in the macro (ns)", lambda r: 1e9 * r["row_width"], "{:.3f}"),
         ("RBL capacitance, 16 cells (fF)", lambda r: 1e15 * r["bitline_capacitance"], "{:.1f}"),
         ("Read current at VREF (uA)", lambda r: 1e6 * r["read_current"], "{:.1f}"),
         ("Read current sigma (%)", lambda r: 100 * r["read_sigma"], "{:.1f}"),

@@ -26,7 +26,7 @@ def flat_blocks(current=20e-6, capacitance=40e-15, leakage=0.0, coupling=0.0):
         for stored in (0, 1):
             for unselected in (0, 1):
                 reads.append({"row": row, "stored": stored, "unselected": unselected, "row_at": 6e-9,
-                              "rwlb_at": 6e-9, "sense_at": 8e-9, "vref": VDD - 0.25, "vrefi": VDD - 0.25,
+                              "row_fall_at": 9e-9, "rwlb_at": 6e-9, "sense_at": 8e-9, "vref": VDD - 0.25, "vrefi": VDD - 0.25,
                               "rwlb": 0.02, "rbl": [0.5 if stored == 0 else VDD] * 16})
     return {
         "corner": "typical", "vdd": VDD, "vref": VDD - 0.25,
@@ -39,6 +39,7 @@ def flat_blocks(current=20e-6, capacitance=40e-15, leakage=0.0, coupling=0.0):
         "cap_selected": [0.0] * 13,
         "coupling_charge": coupling,
         "stack_delay": 0.0,
+        "stop_delay": 0.0,
         "integration_time": 200e-12,
         "offset_nominal": 0.0,
         "offset_sensitivity": {"xinp": 1.0, "xinn": -1.0},
@@ -253,6 +254,25 @@ def test_garbled_block_result_fails():
             margin.Blocks.from_dict(data)
 
 
+def test_row_pulse_ends_the_discharge():
+    print("a row pulse that ends before the sense instant holds RBL at its level from the row's fall")
+    data = flat_blocks()
+    for index, read in enumerate(data["macro"]):
+        read["row_fall_at"] = 6.7e-9 + (0.2e-9 if index % 2 else 0.0)
+    blocks = margin.Blocks.from_dict(data)
+    assert blocks.row_width() == pytest.approx(0.8e-9)
+    assert blocks.sense_interval() == pytest.approx(0.8e-9)
+    assert margin.bitline_at_sense(blocks, 0, 0, 16) == pytest.approx(VDD - 20e-6 * 0.8e-9 / 40e-15, abs=1e-6)
+    data["stop_delay"] = -0.1e-9
+    assert margin.Blocks.from_dict(data).sense_interval() == pytest.approx(0.7e-9)
+    for read in data["macro"]:
+        read["row_fall_at"] = 8.5e-9
+    assert margin.Blocks.from_dict(data).sense_interval() == pytest.approx(2e-9)
+    data["macro"][2]["row_fall_at"] = 5.9e-9
+    with pytest.raises(margin.BlockResultError):
+        margin.Blocks.from_dict(data)
+
+
 def test_garbled_macro_read_fails():
     print("a macro read that is not finite, off the supply, garbled or sensed before its row edge stops the model")
     for name, value in (("rbl", [float("nan")] * 16), ("vrefi", float("inf")), ("rbl", [-10.0] * 16),
@@ -276,6 +296,7 @@ def test_macro_read_lines():
     assert reads[2]["rbl"][15] == pytest.approx(0.55 + 15e-4 + 1e-3)
     assert reads[1]["vrefi"] == pytest.approx(0.950)
     assert reads[1]["sense_at"] - reads[1]["row_at"] == pytest.approx(1.7e-9)
+    assert reads[1]["row_fall_at"] - reads[1]["row_at"] == pytest.approx(0.9e-9)
     data = flat_blocks()
     data["macro"] = reads
     assert margin.Blocks.from_dict(data).reference_level(0) == pytest.approx(0.9495)

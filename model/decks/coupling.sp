@@ -72,6 +72,18 @@ meas tran read_final find read_current at=$&final_at
 meas tran read_charge integ read_current from=2.9n to=$&final_at
 let stack_delay = final_at - read_charge/read_final - row_at
 echo "stack $&stack_delay"
+
+* delay from RWL falling to the instant at which the final read current would stop to give the
+* whole pulse's charge
+let fall_at = -1
+meas tran fall_at when v(rwl)=$&half fall=1
+if fall_at lt settled_at
+  echo "coupling bench: RWL does not fall within the replayed edges"
+  quit 1
+end
+meas tran pulse_charge integ read_current from=2.9n to=4.9n
+let stop_delay = row_at + stack_delay + pulse_charge/read_final - fall_at
+echo "stop $&stop_delay"
 quit 0
 .endc
 .end

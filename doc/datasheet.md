@@ -6,9 +6,9 @@ The read column (sixteen bitcells, the precharge, the sense amplifier and the RB
 
 ## Operation
 
-A cycle is one read, one write or nothing. A, D, RE and WE are captured by positive-edge registers when CLK rises. The row and driver enables come from a delayed copy of CLK that rises after the registered address has settled through the predecoders, and every enable falls with CLK, except the read row enable, which falls once SAEG has risen. While CLK is low every read bitline is precharged to VDD and every row line is idle.
+A cycle is one read, one write or nothing. A, D, RE and WE are captured by positive-edge registers when CLK rises. The row and driver enables come from a delayed copy of CLK that rises after the registered address has settled through the predecoders, and every enable falls with CLK, except the read row enable, which ends a timed pulse after it rises. While CLK is low every read bitline is precharged to VDD and every row line is idle.
 
-In a read cycle, RWL of the addressed row rises and its RWLB falls. A cell storing 0 discharges RBL through its two stacked NMOS into RWLB, and a cell storing 1 leaves RBL at VDD. SAE rises 3.0 ns after CLK and is gated inside with the registered read enable, so the sense amplifiers fire only in a read cycle. Each compares its RBL with VREFI, and an SR latch holds Q until the next read. A latch in the control, set as SAEG rises and cleared while CLK is low, then turns RWL off, so a bitline that is still falling stops where the sense amplifier sampled it.
+In a read cycle, RWL of the addressed row rises and its RWLB falls. A cell storing 0 discharges RBL through its two stacked NMOS into RWLB, and a cell storing 1 leaves RBL at VDD. SAE rises 3.0 ns after CLK and is gated inside with the registered read enable, so the sense amplifiers fire only in a read cycle. Each compares its RBL with VREFI, and an SR latch holds Q until the next read. A timer in the control, two copies of a cell's read stack discharging a MIM capacitor, ends the row pulse once a bitline of a read of 0 has fallen about half-way, or SAEG ends it if it rises first. A latch, set by either and cleared while CLK is low, keeps RWL off for the rest of the cycle, so that bitline holds its level until SAEG samples it, and the precharge restores only the part of the swing that the sense amplifier needs. Because the timer's devices are the cells' own, the pulse stretches and shrinks with the read current over process, supply and temperature.
 
 In a write cycle, WL of the addressed row rises and each write driver pulls BL or BLB low from its registered data bit. Both bitlines stay at VDD in every other cycle.
 

@@ -117,6 +117,12 @@ The project's budget of 3.5 pJ a read at typical, which leaves the retention mod
 
 The bitline of a read of 0 reaches 45 mV about 1.7 ns after RWL rises at typical, before SAEG, so cutting the row at SAEG cannot shorten its swing there, and the loads outside the columns already take little more than their charging energy. Only a row pulse timed to end before the bitline bottoms out at typical, and after the sense instant at slow, can cut the restore further. In a lumped run of the control and decoder, three long-channel inverters of L = 0.8 um started from the read enable gave an RWL pulse of 1.00 ns at typical and 1.61 ns at slow, against 1.32 ns from RWL to the sense instant at slow. That pulse is not built, and the row stands in `signoff/pending` at 3.70 pJ.
 
+The pulse was then built, first from that chain and then from a copy of the read stack (the next note), and the read came to 3.44 pJ at typical with every window at least 202 mV.
+
+## An inverter-chain row timer ran ahead of the cells at sf
+
+The first row pulse came from three inverters whose two NMOS edges were 0.75 um long, started by RDEN and closing the row latch through a third input of its set gate. The read came to 3.37 pJ at typical, but the sense window fell to 155 mV at slow and 91 mV at sf, where the pulse ended with RBL of a read of 0 only 0.36 V below VDD. In a lumped run of the control and decoder the chain's pulse grew by 1.62 times from typical to slow and by 1.2 times to sf, while the bitline's drop at the row's fall went from 0.52 V at typical to 0.44 V at slow and 0.37 V at sf. The cells' short-channel read stack at 1.08 V and -40 C loses more current than long-channel inverters do, and no sizing of the chain changed that ratio by more than 2%. The timer is now a copy of two read stacks of the bitcell's own devices, which discharge a 4 um by 4 um MIM capacitor into an inverter, so the pulse follows the cells' current. The drop at the row's fall then spans 0.48 V at sf to 0.70 V at fs in the lumped run, the sense window is 202 mV at sf and 239 mV at slow, and the read takes 3.44 pJ at typical, 0.07 pJ more than with the chain, of which about 0.05 pJ charges the timer itself (energy and read benches, extracted column).
+
 ## Checkerboard stopped at the clock source with steps of 1 ns
 
 The checkerboard at reltol 1e-3 with steps of up to 1 ns read every bit right on the netlists of eabb1b2, but once RWL was cut at SAEG the CI run of 2b15a51 stopped it at 126 ns on 'timestep too small' at the node between the bench's 50 Ohm clock source and its clock buffer. The same deck with steps of up to 500 ps and of up to 200 ps ran to the end on the new netlists with 0 bit errors (21.1 and 23.9 CPU minutes), and the deck now takes 500 ps, the step that had also passed on the old netlists.
