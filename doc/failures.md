@@ -126,3 +126,8 @@ The first row pulse came from three inverters whose two NMOS edges were 0.75 um 
 ## Checkerboard stopped at the clock source with steps of 1 ns
 
 The checkerboard at reltol 1e-3 with steps of up to 1 ns read every bit right on the netlists of eabb1b2, but once RWL was cut at SAEG the CI run of 2b15a51 stopped it at 126 ns on 'timestep too small' at the node between the bench's 50 Ohm clock source and its clock buffer. The same deck with steps of up to 500 ps and of up to 200 ps ran to the end on the new netlists with 0 bit errors (21.1 and 23.9 CPU minutes), and the deck now takes 500 ps, the step that had also passed on the old netlists.
+
+## The model ran its bitline on past the row's fall
+
+With the timed row pulse, the model's agreement with the macro's read rose to 33 mV at slow and 60 mV at fs, every corner past the 20 mV row. The model stopped the read current at the instant RWL fell through VDD/2 at its driver, so it discharged RBL for 27 to 75 ps longer than the macro, whose access device is almost off by then, since its source sits near RWLB. The coupling block run now also measures a stop delay from the replayed pulse, the instant at which the final read current would have to stop to pass the whole pulse's charge, and the model ends the discharge there. Recomputed from the same block runs, the agreement came to 2.3 to 6.9 mV at the five corners.
+
