@@ -30,6 +30,9 @@ vbench vbench 0 {vdd}
 vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})
 rclock clock_drive clock_source 50
 xclock clk clock_source vbench 0 sg13g2_buf_8
+* 20 fF of pin and trace on the clock buffer's input. With its gate alone behind 50 Ohm, the node
+* stopped the pattern bench at slow on 'timestep too small' once the row pulse was timed.
+xclock_pin clock_source 0 cparasitic c=20f
 vsae sae_drive 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n {20n + (1-clock_on)*1})
 rsae sae_drive sae_source 50
 xsae sae sae_source vbench 0 sg13g2_buf_2

@@ -76,9 +76,9 @@ A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (
 
 ## Read margin against column height
 
-The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, from the macro's row edge to the macro's sense instant. The cell currents are taken against RBL voltage from a DC sweep of a whole word of sixteen cells on one RBL, whose read currents all return through a copy of the decoder's RWLB sink, so each cell sees the bounce that a word read of 0 puts on RWLB. The RBL capacitance is the drawn column's foot (precharge, sense input and balance capacitor) plus a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
+The margin model (`model/margin.py`) predicts the read margin and its failure rate for columns of 16 to 128 cells. It integrates RBL from VDD, plus the charge that the precharge and row edges couple into it, under the read current of the selected cell and the leakage of the others, from the macro's row edge to the macro's sense instant, or to the end of the row pulse where that comes first. From then on RBL holds its level. The cell currents are taken against RBL voltage from a DC sweep of a whole word of sixteen cells on one RBL, whose read currents all return through a copy of the decoder's RWLB sink, so each cell sees the bounce that a word read of 0 puts on RWLB. The RBL capacitance is the drawn column's foot (precharge, sense input and balance capacitor) plus a share per cell, both from AC runs of the extracted column. The window of each level at the sense instant, less the worst of the two unselected patterns, then loses the sense amplifier's systematic offset for the worst data of the other columns and the VREFI error. What is left, against the root sum of the offset spread, the noise and the read current's spread, gives a Gaussian failure rate per bit, and over 16 bits a row per column height.
 
-The `model` bench runs the read bench's own deck on the whole array with the extracted column at the corner, and takes three things from it: the time from RWL crossing VDD/2 to the sense instant, 20 ps before SAEG crosses a tenth of VDD; PCH_N, RWL and RWLB of row 5, which are replayed into the block run that measures the charge of the edges and the delay before the read stack conducts; and VREFI at the sense instant for each data level, since the sixteen latches of a word pull VREFI down on a read of 0 and up on a read of 1, with its spread over the reads as the VREFI error. The other terms come from block runs at the corner on the schematic bitcell, sense amplifier and decoder sink and on the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREFI at the sense instant is compared with RBL - VREFI of every column of the macro's own read, rows 5 and 15, both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
+The `model` bench runs the read bench's own deck on the whole array with the extracted column at the corner, and takes three things from it: the time from RWL crossing VDD/2 to the sense instant, 20 ps before SAEG crosses a tenth of VDD, and to RWL's fall through VDD/2; PCH_N, RWL and RWLB of row 5, which are replayed into the block run that measures the charge of the edges, the delay before the read stack conducts and the delay with which it stops after RWL falls; and VREFI at the sense instant for each data level, since the sixteen latches of a word pull VREFI down on a read of 0 and up on a read of 1, with its spread over the reads as the VREFI error. The other terms come from block runs at the corner on the schematic bitcell, sense amplifier and decoder sink and on the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREFI at the sense instant is compared with RBL - VREFI of every column of the macro's own read, rows 5 and 15, both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
 
 | Term | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
