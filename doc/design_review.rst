@@ -192,9 +192,10 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        and crowbar current, taking the read from 3.92 pJ to about 4.0 pJ, the limit.
      - major
      - The energy bench breaks the read down by block, each block of a generated copy of the
-       array on a supply of its own. RWL now falls once SAEG has risen, and the RWLB sink's gate
-       stage shrank, for 3.70 pJ at typical. The isolation gate itself comes with the retention
-       mode, as a NOR2 in place of the column's output inverter.
+       array on a supply of its own. RWL now falls at the end of a pulse timed by two copies of
+       the cell's read stack, or once SAEG has risen, and the RWLB sink's gate stage shrank, for
+       3.44 pJ at typical. The isolation gate itself comes with the retention mode, as a NOR2 in
+       place of the column's output inverter.
      - ``energy`` bench at typical with its breakdown (control, decoder, write drivers, columns,
        VREF network), in the datasheet.
    * - R19
@@ -232,7 +233,9 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        while the mode only adds energy.
      - major
      - The macro's part: a row of the project's own, 3.5 pJ at typical, with the breakdown by
-       block. It reached 3.70 pJ, because 2.60 pJ sit in the drawn columns, and stays pending
-       until a timed RWL pulse cuts the read-0 bitline's restore.
-     - Row ``read_energy_budget`` (pending), ``energy`` bench, and the failure note on the
-       budget.
+       block. Cutting RWL at SAEG reached 3.70 pJ. A row pulse timed by two copies of the cell's
+       read stack now ends a read of 0 with its bitline about half-way down, which leaves 3.44
+       pJ, with every sense window at least 202 mV (sf).
+     - Row ``read_energy_budget``, met in the CI run named in the README, with the ``energy``
+       bench's breakdown in the datasheet and the failure notes on the budget and on the first
+       timer.

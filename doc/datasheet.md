@@ -61,18 +61,18 @@ The offset bench puts the sense amplifier on one RBL with its sixteen cells and 
 
 ### Read energy by block
 
-The energy bench reads an all-1 word and then an all-0 word, and integrates each block's supply current over each 20 ns cycle. Each block of the array sits on a VDD source of its own in a copy of the array that `cells/make_netlists.py` types out from the same code as the macro's netlist, so the blocks add up to the macro's read. The row counts VDD alone, and the VREF network, which draws from the VREF source, is shown apart. Figures in pJ at typical from the CI run of 2b15a51 (extracted column, the other blocks on their schematics).
+The energy bench reads an all-1 word and then an all-0 word, and integrates each block's supply current over each 20 ns cycle. Each block of the array sits on a VDD source of its own in a copy of the array that `cells/make_netlists.py` types out from the same code as the macro's netlist, so the blocks add up to the macro's read. The row counts VDD alone, and the VREF network, which draws from the VREF source, is shown apart. Figures in pJ at typical from the CI run named in the README (extracted column, the other blocks on their schematics).
 
 | Block | Read of 1 | Read of 0 |
 |---|---|---|
-| Control (registers, delay chain, enables, SAEG and PCH_N drive) | 0.62 | 0.60 |
-| Decoder (predecoders, RWL drivers, RWLB sinks) | 0.43 | 0.46 |
+| Control (registers, delay chain, row timer, enables, SAEG and PCH_N drive) | 0.68 | 0.67 |
+| Decoder (predecoders, RWL drivers, RWLB sinks) | 0.43 | 0.45 |
 | Write drivers | 0.05 | 0.05 |
-| Columns (sense amplifiers, Q outputs, RBL precharge) | 2.02 | 2.61 |
-| Total from VDD | 3.12 | 3.72 |
-| VREF network, from VREF | 0.0008 | -0.0006 |
+| Columns (sense amplifiers, Q outputs, RBL precharge) | 2.02 | 2.27 |
+| Total from VDD | 3.18 | 3.44 |
+| VREF network, from VREF | 0.0000 | 0.0002 |
 
-A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 1.35 pJ in restoring the read bitlines, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers. The write-enable bus does not switch in a read. Turning RWL off once SAEG has risen saved 0.20 pJ, because a read-0 bitline at typical has already reached about 45 mV before SAEG, and the project's budget of 3.5 pJ is not met yet (see the design failure note on the read energy budget).
+The read of 0 sets the figure, 3.44 pJ against the specification's 4 pJ and the project's budget of 3.5 pJ. Before the row pulse was timed, a read-0 bitline at typical reached about 45 mV before SAEG, and restoring it took the read of 0 to 3.72 pJ. The timer now ends the row once the bitline has fallen about half-way, which saves about 0.33 pJ in the columns, and charges its own capacitor and detector for about 0.06 pJ in the control. A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers, and the write-enable bus does not switch in a read.
 
 ## Read margin against column height
 

@@ -131,3 +131,7 @@ The checkerboard at reltol 1e-3 with steps of up to 1 ns read every bit right on
 
 With the timed row pulse, the model's agreement with the macro's read rose to 33 mV at slow and 60 mV at fs, every corner past the 20 mV row. The model stopped the read current at the instant RWL fell through VDD/2 at its driver, so it discharged RBL for 27 to 75 ps longer than the macro, whose access device is almost off by then, since its source sits near RWLB. The coupling block run now also measures a stop delay from the replayed pulse, the instant at which the final read current would have to stop to pass the whole pulse's charge, and the model ends the discharge there. Recomputed from the same block runs, the agreement came to 2.3 to 6.9 mV at the five corners.
 
+## The clock source stopped the pattern bench again
+
+In the first CI run with the timed row pulse (commit 3f36500), the pattern bench at slow stopped at 66.2 ns on 'timestep too small' at the node between the bench's 50 Ohm clock source and its clock buffer, while the bus, clock and cell nodes were quiet, so the row failed for want of a figure. Rerun from that run's own deck, the first 120 ns stopped at the same instant, stopped at 2.7 ns with steps of up to 200 ps, and stopped at 66.2 ns at the buffer's inner node with an absolute current tolerance of 10 pA. With 20 fF or 50 fF on the node, for the pin and trace that a real clock drives, both runs went through. The harness now carries 20 fF of the kit's parasitic capacitor there, which delays CLK by about 1 ps.
+
