@@ -206,9 +206,12 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - Every bench runs at reltol 1e-3, the checkerboard and the pattern bench with steps up to
        500 ps. The checkerboard then takes about 128 accepted timepoints a cycle and half the
        iterations, with the same read-back words, and the read, offset and vref figures move
-       by less than 1%.
+       by less than 1%. The offset bench's trials take steps of up to 30 ps, and the column's
+       configuration runs beside the macro's.
      - ``doc/simulator_settings.md`` (profile by phase, settings tried, checks against reltol
-       1e-4 on the same netlists), and the CPU time of every bench from CI in the README.
+       1e-4 on the same netlists), and the CPU time of every bench from CI in the README. CI
+       takes about 35 minutes on 8 cores, past the 30-minute aim and within 40, with the
+       attempts in ``doc/failures.md``.
    * - R21
      - The model was compared with a column read driven 2 ns before the sense phase, where the
        macro gives the cell 1.32 ns at slow, so its read-0 window at slow was 714 mV against the

@@ -146,7 +146,7 @@ def main():
     plot_margin(results[corner], corner, images / "model_margin.png")
     print(table(results))
     print()
-    print(height_table(results["slow"], "slow"))
+    print(height_table(results[corner], corner))
 
 
 if __name__ == "__main__":

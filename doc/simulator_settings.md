@@ -55,3 +55,11 @@ The pattern deck, with reltol 1e-3 and steps up to 500 ps, read every bit right 
 CPU time of the whole checkerboard on this machine, measured with `/usr/bin/time` while other simulations ran beside it: 41.8 minutes at reltol 1e-4 with steps up to 500 ps, 21.7 minutes at reltol 1e-3 with steps up to 500 ps, and 22.8 minutes (43,337 iterations) at reltol 1e-3 with steps up to 1 ns. The two loose runs differ by less than the load of the machine moves them.
 
 Once RWL was cut at SAEG (commit c8df9fe), the checkerboard with steps up to 1 ns stopped at 126 ns on 'timestep too small' at the bench's clock source, in the CI run of 2b15a51. On those netlists, run by ngspice alone from that run's deck, steps up to 500 ps and up to 200 ps both read every bit right, in 21.1 and 23.9 CPU minutes. The deck now takes steps up to 500 ps.
+
+## The offset bench's step
+
+Each trial of the offset bench's bisection is a 3.6 ns transient whose step was bounded by its print step of 15 ps, about 266 timepoints a trial. With a print step of 30 ps a trial takes 147 to 150 timepoints and 42% fewer Newton iterations. Rerun from the decks of 12 mismatch samples at typical and slow, each sample's offset moved by at most 0.24 mV, two steps of the bisection's last interval (none at slow, -0.12 to -0.23 mV at typical). A print step of 50 ps moved them by up to 0.70 mV and was not taken, and neither was reading Q or the latch node a nanosecond earlier, which at slow read the trials before the latch had settled and gave offsets 10 to 15 mV off.
+
+## The timed row pulse at reltol 1e-3
+
+The row pulse ends through about eight gates after its timer, and reltol 1e-3 places that edge a few tens of picoseconds off, as it does the read access. Row 5's read of 0 at typical, from the read bench's own deck of the CI run of d8cc957 with run 1 alone, gave a pulse of 0.723 ns and RBL 0.6555 V at the sense instant, against 0.696 ns and 0.6649 V at reltol 1e-4 and 0.695 ns and 0.6657 V with steps of up to 20 ps at reltol 1e-3. The same read in a run made before the clock source gained its 20 fF gave 0.6403 V. A bitline of a read of 0 therefore carries about 10 to 25 mV of numerical error at the sense instant, which the model's agreement row sees: 2.3 mV at typical in the first run and 14.9 mV in the CI run of d8cc957, with the model unchanged. The whole `model` bench at typical with the configuration's reltol at 1e-4 gave 9.96 mV, a window of a 0 of 292 mV in the model against 283 mV in the macro, so the model's own error at typical is about 10 mV and the rest of the CI figure is the macro's numerical error. The configuration keeps reltol 1e-3, which leaves the agreement row 5 mV of room at typical.
