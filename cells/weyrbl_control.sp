@@ -36,7 +36,7 @@ xread READN READ VDD VSS weyrbl_inv wn=0.3u wp=0.6u
 * rather than at VSS, which took the read from 3.72 to 3.44 pJ. TIMER is discharged by two copies
 * of the cell's read stack, so the pulse follows the cells' current where an inverter chain ran
 * ahead of them at sf. Two stacks halve the spread of one stack's mismatch, and the 4 um capacitor
-* leaves a read of 0 at least 202 mV under VREFI at the row's fall (sf).
+* leaves a read of 0 about 200 mV under VREFI at the row's fall at sf, the least of the corners.
 xtimer_precharge TIMER RDEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
 xtimer_access0 TIMER RDEN TIMER_MID0 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.02e-13 as=6.6e-14 pd=1.28u ps=0.74u
 xtimer_stack0 TIMER_MID0 VDD VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=6.6e-14 as=1.02e-13 pd=0.74u ps=1.28u
