@@ -2,7 +2,7 @@
 
 weyrbl is a 256-bit register SRAM, 16 words by 16 bits, for the always-on domain of a power-management chip. It holds the sequencer table and the fault log, and the controller reads it at 50 MHz. It is built at transistor level on IHP SG13G2 with sg13_lv devices, for a supply of 1.08 to 1.32 V and -40 to 105 C.
 
-Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a four-transistor read buffer: an RWL-gated access NMOS from the read bitline (RBL) to a middle node, a QB-gated NMOS from that node to the row's RWLB line, and a series PMOS pair, gated by RWL and QB, from VDD to the middle node. In hold, RWLB sits at VDD and the middle node is held near VDD whatever the cell stores, so the unselected cells load RBL alike for either data value and no static path exists. Each column compares its RBL with an internal reference VREFI in a StrongARM latch.
+Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a four-transistor read buffer: an RWL-gated access NMOS from the read bitline (RBL) to a middle node, a QB-gated NMOS from that node to the row's RWLB line, and a series PMOS pair, gated by RWL and QB, from VDD to the middle node. In hold, RWLB sits at VDD and the middle node is held near VDD whatever the cell stores, so the unselected cells load RBL alike for either data value and no static path exists. Each column compares its RBL with an internal reference VREFI in a StrongARM latch. The row's read pulse is timed in the control by two copies of the cell's read stack, so a bitline that reads 0 stops about half-way down at every corner instead of at VSS, and its restore costs half as much.
 
 ```
  CLK SAE RE WE A[3:0]            D[15:0]                      VREF
@@ -23,17 +23,17 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit 2b15a51 with an empty HOME. That run did not pass. Its checkerboard stopped at 126 ns on 'timestep too small' at the bench's clock source, with the checkerboard deck's step of up to 1 ns that had passed on the netlists before RWL was cut at SAEG, so signoff ended SIGNOFF FAIL and the column's configuration and the planted faults did not run. The checkerboard deck now takes steps of up to 500 ps, and on the netlists of that run, from the run's own deck with that step and ngspice alone, it read every bit right (0 bit errors, 21.1 CPU minutes), which the table's first row gives. Every other row of the specification was met, and the project's read energy budget of 3.5 pJ was missed at 3.72 pJ, which stands in `signoff/pending`.
+The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit d8cc957 with an empty HOME. Both configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 2153 s of wall time on 8 cores. Every row of the specification is met, and so are the project's own rows, among them the read energy budget of 3.5 pJ (3.44 pJ), which the timed row pulse reached.
 
 signoff's kind "models" prints "met on the schematic" for every simulated figure, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. The hold SNM and offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, the model rows from `model/margin.py` on block runs and the macro's own read at each corner, and the layout rule row from `layout/rules.py` on the column's GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic, in the run named above |
+| Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | A written pattern and its inverse read back at every corner, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Read access, RWL to latched data (extracted) | at most 6 | 3.4907 | ns | slow | 3.1073 | 3.4907 | met on the schematic |
-| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 258.12 | mV | slow | 258.12 | 266.84 | met on the schematic |
-| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.021 | mV | fast | 0.021 | 0.021 | met on the schematic |
+| Read access, RWL to latched data (extracted) | at most 6 | 3.4695 | ns | slow | 3.1061 | 3.4695 | met on the schematic |
+| Sense window, each level from the reference at the sense instant, worst unselected data (extracted) | at least 150 | 202.87 | mV | sf | 202.87 | 260.66 | met on the schematic |
+| Bitline shift at the sense instant between the two unselected-data patterns (extracted) | at most 15 | 0.2967 | mV | fast | 0.2967 | 0.2967 | met on the schematic |
 | BIST routed in sg13g2_stdcell, router violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 | BIST worst setup slack over the slow and fast corners, 5% derate | at least 0 | 10.412 | ns | typical | 10.412 | 10.412 | met |
 | BIST worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1727 | ns | typical | 0.1727 | 0.1727 | met |
@@ -41,20 +41,20 @@ signoff's kind "models" prints "met on the schematic" for every simulated figure
 | On-chip variation derate that the slack rows are timed with | at least 5 | 5 | % | typical | 5 | 5 | met |
 | March BIST against the cycle-level array stub, failed tests | at most 0 | 0 |  | typical | 0 | 0 | met |
 | BIST reset test in Icarus, unknown outputs after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Read-margin model against the extracted column at the sense instant | at most 20 | 8.707 | mV | slow | 2.7435 | 8.707 | met on the schematic |
-| Read energy per 16-bit word at typical (schematic) | at most 4 | 3.7163 | pJ | typical | 3.7163 | 3.7163 | met on the schematic |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.91194 | nA | fast temp=25 | 0.91194 | 0.91194 | met on the schematic |
+| Read-margin model against the extracted column at the sense instant | at most 20 | 14.941 | mV | typical | 4.7412 | 14.941 | met on the schematic |
+| Read energy per 16-bit word at typical (schematic) | at most 4 | 3.4434 | pJ | typical | 3.4434 | 3.4434 | met on the schematic |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.91528 | nA | fast temp=25 | 0.91528 | 0.91528 | met on the schematic |
 | Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
 | Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4519 | mV | fast, sigma of 30 samples | 5.3294 | 6.4519 | met on the schematic |
-| Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4907 | ns | slow | 3.1073 | 3.4907 | met on the schematic (stretch) |
-| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.836 | nA | fast | 14.836 | 14.836 | met on the schematic (stretch) |
+| Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4695 | ns | slow | 3.1061 | 3.4695 | met on the schematic (stretch) |
+| Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.873 | nA | fast | 14.873 | 14.873 | met on the schematic (stretch) |
 | A written pattern and its inverse read back at fast, 1.08 V and 105 C, bit errors | at most 0 | 0 |  | fast vdd=1.08 | 0 | 0 | met on the schematic |
-| Read energy per 16-bit word at typical, the project's budget under the 4 pJ row (extracted) | at most 3.5 | 3.7163 | pJ | typical | 3.7163 | 3.7163 | missed on the schematic |
-| Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 229.74 | mV | fast | 229.74 | 242.47 | met on the schematic |
+| Read energy per 16-bit word at typical, the project's budget under the 4 pJ row (extracted) | at most 3.5 | 3.4434 | pJ | typical | 3.4434 | 3.4434 | met on the schematic |
+| Sense window with VREF from a 10 kOhm rppd divider, opposite words read back to back (extracted) | at least 150 | 212.31 | mV | sf | 212.31 | 235.56 | met on the schematic |
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities (model) | at most 10 | 5.4615 | mV | fast | 4.4981 | 5.4615 | met on the schematic |
 | LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 
-The planted faults were last caught in the CI run of c7799ea: `bitcell_pullup_gate` by the hold SNM row, `sense_pair_width` by the model's offset row, `bist_march_order` by the BIST bench and `column_precharge_via` by the column's LVS. In this change `sense_pair_width` was run again by hand on a copy with the new model, and gave 12.9 mV at typical against the 10 mV row. The column's own configuration (DRC, LVS and the extracted column read at fast and 105 C) passed on its own before the layout rule row moved to the macro's configuration (`signoff run` on a copy with the layout rule row moved out, SIGNOFF PASS, shift 0.014 mV).
+The planted faults were caught in the same run: `bitcell_pullup_gate` by the hold SNM row, `sense_pair_width` by the model's offset row, `bist_march_order` by the BIST bench and `column_precharge_via` by the column's LVS. The column's own configuration (DRC, LVS and the extracted column read at fast and 105 C, bitline shift 0.014 mV) ran beside the macro's.
 
 The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
 
@@ -79,9 +79,9 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | Event | Time after CLK rises | Run |
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
-| RWL rises at its driver | about 1.3 ns | read, typical, extracted column |
-| Q valid | 4.33 ns, 5.29 ns at slow (read access from RWL 3.19 ns, 3.49 ns at slow) | read, extracted column |
-| RWL falls, once SAEG has risen | about 0.36 ns after SAEG at typical, 0.7 ns at slow | energy and model benches, extracted column |
+| RWL rises at its driver | about 1.1 ns, 1.8 ns at slow | read, extracted column |
+| RWL falls at the end of its timed pulse | 0.73 ns after it rises, 1.21 ns at slow | model bench's read of the macro, extracted column |
+| Q valid | 4.34 ns, 5.29 ns at slow (read access from RWL 3.20 ns, 3.47 ns at slow) | read, extracted column |
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
@@ -95,7 +95,7 @@ Both commands below set up a fresh machine first. To run the main job, the check
 
     .ci/run main
 
-To run the tests that CI runs (the pytest tests, then `signoff run` on every configuration in `signoff/`):
+To run the tests that CI runs (the pytest tests, then `signoff run` on every configuration in `signoff/`, the column's beside the macro's):
 
     .ci/run
 
@@ -115,19 +115,21 @@ The array benches set and check cell nodes by the extracted column's flat names 
 
 Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
 
-| Bench, analysis minutes | Before, CI run of eabb1b2 (reltol 1e-4) | After, CI run of 2b15a51 (reltol 1e-3) |
-|---|---|---|
-| checkerboard | 48 | 21.1 in its own run at 500 ps (see Results), 23.2 in the CI run of ea0028b with 0 bit errors |
-| pattern, six runs | about 89 | 38.8 |
-| offset, 150 samples | about 70 | 92.0 |
-| read, five corners | at least 15 | 38.6 |
-| vref, five corners | about 38 | 15.3 |
-| model, five corners | about 10 | 43.8, now with the macro's own read |
-| energy | | 3.4 |
-| leakage, two runs | | 1.5 |
-| all benches | about 293 | 256.8 |
+| Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) |
+|---|---|---|---|
+| checkerboard | 48 | 21.1 in its own run at 500 ps, 23.2 in the CI run of ea0028b | 22.8 |
+| pattern, six runs | about 89 | 38.8 | 39.3 |
+| offset, 150 samples | about 70 | 92.0 | 62.7 |
+| read, five corners | at least 15 | 38.6 | 40.0 |
+| vref, five corners | about 38 | 15.3 | 12.4 |
+| model, five corners, with the macro's own read | about 10 | 43.8 | 43.8 |
+| energy | | 3.4 | 3.5 |
+| leakage, two runs | | 1.5 | 1.5 |
+| all benches | about 293 | 256.8 | 226.0 |
 
-The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 took 2240 s of wall time on 8 cores without the checkerboard, the planted faults and the column's configuration, and three checkerboard runs of up to 25 minutes shared the machine with its last 19 minutes, which inflates its offset, vref and model figures. On the netlists of eabb1b2 the whole checkerboard took 21.7 CPU minutes at the new settings against 41.8 at the old (`/usr/bin/time`, other simulations beside it). CI within 30 minutes is therefore not shown yet: with the checkerboard started first, the total of about 260 core-minutes over 8 cores puts it near 33 minutes, and the offset bench, 150 short runs, is now the largest share.
+The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The run of d8cc957 had the machine to itself. It took 2153 s (35.9 minutes) of wall time and 251 minutes of CPU time, so the 8 cores were busy for 88% of it.
+
+CI therefore stays above the specification's aim of 30 minutes, within 40. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of d8cc957 the pattern bench at fast and 1.08 V started 27 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
 
 ## Layout of the repository
 

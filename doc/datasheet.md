@@ -31,31 +31,32 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 |---|---|---|---|---|---|---|
 | Clock period | 20 ns (50 MHz), 50% duty | | | | | all whole-array benches |
 | SAE after CLK rises | 3.0 ns | | | | | all whole-array benches |
-| Clock to Q, CLK at the pin to Q, VDD/2 | 4.33 ns | 5.29 ns | 4.03 ns | 4.57 ns | 4.02 ns | `read`, extracted column |
-| Read access, RWL at its driver to Q | 3.19 ns | 3.49 ns | 3.11 ns | 3.31 ns | 3.14 ns | `read`, extracted column |
-| RWL falls after SAEG rises | about 0.36 ns | about 0.7 ns | | | | `energy` waveform at typical, `model` bench's read at slow |
+| Clock to Q, CLK at the pin to Q, VDD/2 | 4.34 ns | 5.29 ns | 4.03 ns | 4.57 ns | 4.01 ns | `read`, extracted column |
+| Read access, RWL at its driver to Q | 3.20 ns | 3.47 ns | 3.11 ns | 3.30 ns | 3.11 ns | `read`, extracted column |
+| RWL pulse at its driver, VDD/2 to VDD/2 | 0.73 ns | 1.21 ns | 0.50 ns | 1.02 ns | 0.56 ns | `model` bench's read of the macro |
+| RWL to the sense instant | 1.93 ns | 1.31 ns | 2.10 ns | 1.84 ns | 2.15 ns | `model` bench's read of the macro |
 | Setup of A, D, RE, WE before CLK | 0.088 ns | 0.144 ns | 0.059 ns | 0.102 ns | 0.074 ns | `make setup-hold`, schematic |
 | Hold of A, D, RE, WE after CLK | -0.027 ns | -0.047 ns | -0.020 ns | -0.042 ns | -0.020 ns | `make setup-hold`, schematic |
 
-Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run of 2b15a51 at the five corners. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
+Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run named in the README at the five corners. The row pulse ends before the sense instant at every corner, so a read of 0 is sampled from a bitline that has stopped falling. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
 
-Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, which left the registers and their clock inverter as they were and added one 0.3 um gate to CLK, and were not run again. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
+Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, and were not run again. Since then the registers and their clock inverter are unchanged, CLK carries one more 0.3 um gate, and the row timer hangs on RDEN, after the registers. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Sense window, least of the eight reads | 264 mV at typical, 259 mV at slow, 268 mV at fast, 263 mV at sf, 266 mV at fs | at least 150 mV | `read`, extracted column |
-| Sense window with VREF from a 10 kOhm divider | 230 mV at fast to 243 mV at sf | at least 150 mV (the project's row) | `vref`, extracted column |
-| Bitline shift between all-0 and all-1 unselected rows | 0.020 mV at fast, 1.31 mV at slow, 0.17 mV at typical | at most 15 mV at fast | `read`, extracted column |
+| Sense window, least of the eight reads | 258 mV at typical, 236 mV at slow, 261 mV at fast, 203 mV at sf, 259 mV at fs | at least 150 mV | `read`, extracted column |
+| Sense window with VREF from a 10 kOhm divider | 212 mV at sf to 236 mV at slow | at least 150 mV (the project's row) | `vref`, extracted column |
+| Bitline shift between all-0 and all-1 unselected rows | 0.30 mV at fast, 0.27 mV at slow and typical | at most 15 mV at fast | `read`, extracted column |
 | Sense amplifier offset sigma, 30 samples | 5.31 to 6.46 mV over the five corners | at most 10 mV | `offset`, schematic |
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model_offset`, schematic sense amplifier |
 | Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +28 mV over the five corners | none | `offset`, schematic |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm`, schematic |
-| Read energy per word | 3.92 pJ at typical | at most 4 pJ | `energy`, extracted column |
-| Hold leakage per bit | 0.93 nA at fast and 25 C, 15.1 nA at fast and 105 C | at most 1.5 nA at 25 C, 20 nA at 105 C (stretch) | `leakage`, extracted column |
+| Read energy per word | 3.44 pJ at typical | at most 4 pJ, and the project's budget of 3.5 pJ | `energy`, extracted column |
+| Hold leakage per bit | 0.92 nA at fast and 25 C, 14.9 nA at fast and 105 C | at most 1.5 nA at 25 C, 20 nA at 105 C (stretch) | `leakage`, extracted column |
 
-The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0, 20 ps before SAEG rises, over all sixteen columns. Each figure of the read bench is the worst of row 5 and row 15, which it reads one after the other, the row farthest from the sense amplifiers, with opposite data. Row 15 is the row farthest from the sense amplifiers, and it gave the least window at every corner, while row 5 gave the longer access and the larger shift at most corners. The bitline shift is the largest RBL difference at that instant between a read with the other rows all at 0 and one with them all at 1. It stays in the microvolt range because an unselected cell's read stack has almost no voltage across its access device in either state.
+The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0, 20 ps before SAEG rises, over all sixteen columns. Each figure of the read bench is the worst of row 5 and row 15, which it reads one after the other, the row farthest from the sense amplifiers, with opposite data. Row 15 is the row farthest from the sense amplifiers. With the timed row pulse the least window comes from the read of 0 at slow and sf and from the read of 1 at the other corners, on either row. The bitline shift is the largest RBL difference at that instant between a read with the other rows all at 0 and one with them all at 1. It stays in the microvolt range because an unselected cell's read stack has almost no voltage across its access device in either state.
 
 The offset bench puts the sense amplifier on one RBL with its sixteen cells and on the array's VREFI network, shared with the sense amplifiers of the other fifteen columns. Its mean follows the data of those columns: at typical over 30 samples it is +24 mV when they all read 1 and -27 mV when they all read 0, with a sigma of 5.62 and 5.53 mV (`signoff sim signoff/weyrbl.toml offset --corner typical --at others=0,1`, schematic). The bench runs with the others at 1, the larger sigma. Both means lie well inside the sense window, which is measured before the decision.
 
@@ -68,11 +69,11 @@ The energy bench reads an all-1 word and then an all-0 word, and integrates each
 | Control (registers, delay chain, row timer, enables, SAEG and PCH_N drive) | 0.68 | 0.67 |
 | Decoder (predecoders, RWL drivers, RWLB sinks) | 0.43 | 0.45 |
 | Write drivers | 0.05 | 0.05 |
-| Columns (sense amplifiers, Q outputs, RBL precharge) | 2.02 | 2.27 |
+| Columns (sense amplifiers, Q outputs, RBL precharge) | 2.02 | 2.28 |
 | Total from VDD | 3.18 | 3.44 |
 | VREF network, from VREF | 0.0000 | 0.0002 |
 
-The read of 0 sets the figure, 3.44 pJ against the specification's 4 pJ and the project's budget of 3.5 pJ. Before the row pulse was timed, a read-0 bitline at typical reached about 45 mV before SAEG, and restoring it took the read of 0 to 3.72 pJ. The timer now ends the row once the bitline has fallen about half-way, which saves about 0.33 pJ in the columns, and charges its own capacitor and detector for about 0.06 pJ in the control. A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers, and the write-enable bus does not switch in a read.
+The read of 0 sets the figure, 3.44 pJ against the specification's 4 pJ and the project's budget of 3.5 pJ. Before the row pulse was timed, a read-0 bitline at typical reached about 45 mV before SAEG, and restoring it took the read of 0 to 3.72 pJ. The timer now ends the row once the bitline has fallen about half-way, which saves about 0.33 pJ in the columns, while its capacitor, stacks and detector take about 0.07 pJ more in the control. A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers, and the write-enable bus does not switch in a read.
 
 ## Read margin against column height
 
@@ -82,43 +83,44 @@ The `model` bench runs the read bench's own deck on the whole array with the ext
 
 | Term | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| Agreement with the macro's read (mV) | 3.1 | 8.7 | 4.2 | 2.7 | 3.1 |
-| Window of a 0, 16 cells, model / macro (mV) | 917 / 914 | 323 / 321 | 1053 / 1052 | 663 / 662 | 1059 / 1056 |
-| Window of a 1, 16 cells, model / macro (mV) | 264 / 263 | 259 / 258 | 271 / 267 | 263 / 262 | 267 / 265 |
-| RWL to the sense instant in the macro (ns) | 1.934 | 1.330 | 2.106 | 1.847 | 2.153 |
+| Agreement with the macro's read (mV) | 14.9 | 6.5 | 5.4 | 4.7 | 7.9 |
+| Window of a 0, 16 cells, model / macro (mV) | 307 / 292 | 243 / 236 | 333 / 327 | 208 / 203 | 408 / 400 |
+| Window of a 1, 16 cells, model / macro (mV) | 260 / 258 | 256 / 254 | 266 / 261 | 260 / 257 | 262 / 259 |
+| RWL to the sense instant in the macro (ns) | 1.929 | 1.314 | 2.103 | 1.838 | 2.151 |
+| RWL pulse in the macro (ns) | 0.725 | 1.208 | 0.502 | 1.018 | 0.560 |
 | RBL capacitance, 16 cells (fF) | 47.5 | 49.6 | 43.9 | 47.6 | 47.4 |
 | Read current at VREF (uA) | 48.2 | 25.7 | 67.4 | 29.6 | 73.2 |
 | Read current sigma (%) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
 | Offset sigma (mV) | 4.88 | 4.77 | 5.46 | 4.50 | 4.98 |
 | Systematic offset, others at 0 / 1 (mV) | -26.7 / +24.6 | -17.6 / +20.4 | -32.5 / +22.3 | -21.9 / +25.6 | -34.2 / +27.9 |
 | Input noise estimate (mV rms) | 0.48 | 0.56 | 0.61 | 0.39 | 0.40 |
-| VREFI in the macro on a read of 0 / 1 (V) | 0.9394 / 0.9570 | 0.8277 / 0.8381 | 1.0585 / 1.0761 | 0.8211 / 0.8364 | 1.0597 / 1.0771 |
-| VREFI error (mV) | 2.09 | 3.35 | 1.41 | 1.76 | 2.17 |
-| Margin, 16 cells (mV) | 238 | 235 | 247 | 235 | 236 |
-| Margin, 128 cells (mV) | 177 | -117 | 227 | -20 | 219 |
-| log10 failure per bit, 128 cells | -24.8 | -0.0 | -138.9 | -0.0 | -109.2 |
+| VREFI in the macro on a read of 0 / 1 (V) | 0.9494 / 0.9569 | 0.8294 / 0.8378 | 1.0690 / 1.0763 | 0.8295 / 0.8363 | 1.0690 / 1.0772 |
+| VREFI error (mV) | 2.21 | 3.13 | 1.52 | 1.74 | 2.23 |
+| Margin, 16 cells (mV) | 234 | 222 | 242 | 184 | 232 |
+| Margin, 128 cells (mV) | -133 | -139 | -134 | -154 | -113 |
+| log10 failure per bit, 128 cells | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 |
 
-| Cells on RBL at slow | Margin of a 0 (mV) | Margin of a 1 (mV) | log10 failure per bit | log10 failure per macro |
+| Cells on RBL at sf | Margin of a 0 (mV) | Margin of a 1 (mV) | log10 failure per bit | log10 failure per macro |
 |---|---|---|---|---|
-| 16 | 302 | 235 | -32.3 | -29.9 |
-| 24 | 210 | 232 | -21.4 | -18.8 |
-| 32 | 143 | 230 | -13.3 | -10.6 |
-| 48 | 53 | 228 | -3.5 | -0.6 |
-| 64 | -6 | 226 | -0.2 | 0.0 |
-| 80 | -46 | 225 | -0.0 | 0.0 |
-| 96 | -76 | 224 | -0.0 | 0.0 |
-| 112 | -99 | 223 | -0.0 | 0.0 |
-| 128 | -117 | 223 | -0.0 | 0.0 |
+| 16 | 184 | 232 | -13.9 | -11.5 |
+| 24 | 107 | 229 | -7.1 | -4.5 |
+| 32 | 53 | 228 | -2.8 | -0.3 |
+| 48 | -20 | 225 | -0.0 | 0.0 |
+| 64 | -67 | 223 | -0.0 | 0.0 |
+| 80 | -99 | 222 | -0.0 | 0.0 |
+| 96 | -122 | 221 | -0.0 | 0.0 |
+| 112 | -140 | 221 | -0.0 | 0.0 |
+| 128 | -154 | 220 | -0.0 | 0.0 |
 
-These figures come from the model, from the `model` bench of the CI run of 2b15a51 at the five corners (`make model-plots` runs the same bench and script). The agreement is 2.7 to 8.7 mV, and the model's window of each level lies within 4 mV of the macro's own at every corner. The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length.
+These figures come from the model, from the `model` bench of the CI run named in the README at the five corners (`make model-plots` runs the same bench and script). The agreement is 4.7 to 14.9 mV, and the model's window of each level lies within 15 mV of the macro's own at every corner. At typical the model stops a read of 0 about 10 mV below the macro even at reltol 1e-4, and the macro's read of 0 from row 5 moves by 10 to 25 mV from one run to another at reltol 1e-3 (see the simulator settings). The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length.
 
-At 16 cells the read of 1 sets the margin at every corner, 235 to 247 mV. A taller column slows the read of 0, because RBL's capacitance grows with the cells while the sense instant stays put. At slow, the worst corner, the read of 0 falls below the read of 1 between 16 and 24 cells, 53 mV are left at 48 cells (a failure rate of about 3e-4 per bit) and a column of 64 cells or more reads 0 wrongly. The macro's 16 cells leave a read-0 window of 321 mV at slow, and a column of 32 cells or more would need a later sense instant or a stronger read stack.
+At 16 cells the read of 0 sets the margin at sf, 184 mV, and at slow, and the read of 1 at the other corners. The row pulse is timed for the drawn column of 16 cells, and a taller column holds the same pulse while its RBL capacitance grows with the cells, so its read of 0 stops higher. At sf, the worst corner, 53 mV are left at 32 cells (a failure rate of about 2e-3 per bit) and a column of 48 cells or more reads 0 wrongly. A taller column would need a larger timer capacitor, in proportion to its RBL capacitance, or a later sense instant and a pulse ended by SAEG alone, at the cost of the read energy.
 
-![Predicted margin and failure rate against column height at slow](img/model_margin.png)
+![Predicted margin and failure rate against column height at sf](img/model_margin.png)
 
 ![The macro's read at slow, from the model bench](img/read_waveform.png)
 
-The read waveform is the macro's own read at slow, column 0 of the whole array with the extracted column, from the `model` bench of the same CI run (`make read-waveform MODEL_RUN=...`). Both reads are drawn on the time of their own cycle, a read of 0 from row 5 and a read of 1 from row 15 of the same run. RWL crosses VDD/2 1.33 ns before the sense instant, and RBL of the read of 0 is about 0.5 V there, 321 mV under VREFI. RWL falls about 0.7 ns after SAEG rises at slow, and RBL of the read of 0 stops near 0.1 V.
+The read waveform is the macro's own read at slow, column 0 of the whole array with the extracted column, from the `model` bench of the same CI run (`make read-waveform MODEL_RUN=...`). Both reads are drawn on the time of their own cycle, a read of 0 from row 5 and a read of 1 from row 15 of the same run. RWL rises 1.31 ns before the sense instant and falls 1.21 ns after it rose, and RBL of the read of 0 stops near 0.59 V, 236 mV under VREFI, where the sense amplifier samples it. Both bitlines sag after SAEG rises, as the latches kick them, and VREFI with them.
 
 ## Driving VREF
 
@@ -126,12 +128,12 @@ VREF reaches the internal node VREFI through a 5 kOhm rppd resistor, and VREFI c
 
 | Thevenin resistance | typical | slow | fast | sf | fs | Run |
 |---|---|---|---|---|---|---|
-| 10 kOhm | 236 mV | 239 mV | 230 mV | 243 mV | 233 mV | row `vref_divider_window` in the CI run |
+| 10 kOhm | 232 mV | 236 mV | 225 mV | 212 mV | 227 mV | row `vref_divider_window` in the CI run |
 | 20 kOhm | 234 mV | 241 mV | 220 mV | 243 mV | 230 mV | `make vref-sweep` |
 | 40 kOhm | 244 mV | 250 mV | 228 mV | 252 mV | 241 mV | `make vref-sweep` |
 | 80 kOhm | 257 mV | 259 mV | 246 mV | 263 mV | 257 mV | `make vref-sweep` |
 
-Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The window stays above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grows with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
+Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The 10 kOhm row comes from the CI run named in the README. The 20 to 80 kOhm rows come from `make vref-sweep` on the circuit before RWL was cut at SAEG and the row pulse was timed, and were not run again. There the window stayed above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grew with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. With the timed pulse the 10 kOhm divider's least window lies up to 36 mV (at fast) below the read bench's with its stiff source, level with it at slow and 9 mV above it at sf, where the two benches read different words in a different order. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
 
 ### VREF level
 
