@@ -10,7 +10,7 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
  +v---v---v--v---v---+     +--------v----------------+    +-----v------+
  | weyrbl_control    |WEN  | weyrbl_write_driver x16 |    | rppd + MIM |
  | input registers,  +---->| data register, BL/BLB   |    | VREFI      |
- | delayed enables   |     +--------+----------------+    +-----+------+
+ | enables, row timer|     +--------+----------------+    +-----+------+
  +--+----------+-----+              | BL, BLB                   |
     | AQ, RDEN | PCH_N, SAEG        |                           |
  +--v-------+  +--------------->+---v----------------------+    |
@@ -23,7 +23,7 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit d8cc957 with an empty HOME. Both configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 2153 s of wall time on 8 cores. Every row of the specification is met, and so are the project's own rows, among them the read energy budget of 3.5 pJ (3.44 pJ), which the timed row pulse reached.
+The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit 7764c44 with an empty HOME. Both configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 2073 s of wall time on 8 cores. Every row of the specification is met, and so are the project's own rows, among them the read energy budget of 3.5 pJ (3.44 pJ), which the timed row pulse reached.
 
 signoff's kind "models" prints "met on the schematic" for every simulated figure, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. The hold SNM and offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, the model rows from `model/margin.py` on block runs and the macro's own read at each corner, and the layout rule row from `layout/rules.py` on the column's GDS.
 
@@ -45,7 +45,7 @@ signoff's kind "models" prints "met on the schematic" for every simulated figure
 | Read energy per 16-bit word at typical (schematic) | at most 4 | 3.4434 | pJ | typical | 3.4434 | 3.4434 | met on the schematic |
 | Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 25 C (schematic) | at most 1.5 | 0.91528 | nA | fast temp=25 | 0.91528 | 0.91528 | met on the schematic |
 | Hold SNM, least over the mismatch samples, at 1.08 V, slow, -40 C (schematic) | at least 180 | 461.66 | mV | slow temp=-40 sample 26 | 461.66 | 494.23 | met on the schematic |
-| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.4519 | mV | fast, sigma of 30 samples | 5.3294 | 6.4519 | met on the schematic |
+| Sense amplifier offset sigma (schematic mismatch) | at most 10 | 6.5179 | mV | fast, sigma of 30 samples | 5.3225 | 6.5179 | met on the schematic |
 | Read access, RWL to latched data (extracted), stretch | at most 4 | 3.4695 | ns | slow | 3.1061 | 3.4695 | met on the schematic (stretch) |
 | Hold leakage per bit, the whole array's hold current over 256, at fast, 1.32 V, 105 C (schematic), stretch | at most 20 | 14.873 | nA | fast | 14.873 | 14.873 | met on the schematic (stretch) |
 | A written pattern and its inverse read back at fast, 1.08 V and 105 C, bit errors | at most 0 | 0 |  | fast vdd=1.08 | 0 | 0 | met on the schematic |
@@ -69,7 +69,7 @@ The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays
 | A[3:0] | input | Word address. |
 | D[15:0] | input | Write data. |
 | Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. |
-| VREF | input | Read reference, 250 mV below VDD. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor, and a source of up to 80 kOhm keeps the sense window (see the datasheet). |
+| VREF | input | Read reference, 250 mV below VDD, from VDD - 300 mV to VDD - 150 mV at every corner. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor (see the datasheet for the source impedance). |
 | VDD, VSS | supply | 1.08 to 1.32 V. |
 
 ## Timing
@@ -115,21 +115,21 @@ The array benches set and check cell nodes by the extracted column's flat names 
 
 Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
 
-| Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) |
-|---|---|---|---|
-| checkerboard | 48 | 21.1 in its own run at 500 ps, 23.2 in the CI run of ea0028b | 22.8 |
-| pattern, six runs | about 89 | 38.8 | 39.3 |
-| offset, 150 samples | about 70 | 92.0 | 62.7 |
-| read, five corners | at least 15 | 38.6 | 40.0 |
-| vref, five corners | about 38 | 15.3 | 12.4 |
-| model, five corners, with the macro's own read | about 10 | 43.8 | 43.8 |
-| energy | | 3.4 | 3.5 |
-| leakage, two runs | | 1.5 | 1.5 |
-| all benches | about 293 | 256.8 | 226.0 |
+| Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) | CI run of 7764c44 (offset steps of 30 ps) |
+|---|---|---|---|---|
+| checkerboard | 48 | 21.1 in its own run at 500 ps, 23.2 in the CI run of ea0028b | 22.8 | 23.7 |
+| pattern, six runs | about 89 | 38.8 | 39.3 | 43.4 |
+| offset, 150 samples | about 70 | 92.0 | 62.7 | 43.7 |
+| read, five corners | at least 15 | 38.6 | 40.0 | 41.6 |
+| vref, five corners | about 38 | 15.3 | 12.4 | 13.1 |
+| model, five corners, with the macro's own read | about 10 | 43.8 | 43.8 | 42.5 |
+| energy | | 3.4 | 3.5 | 3.6 |
+| leakage, two runs | | 1.5 | 1.5 | 1.5 |
+| all benches | about 293 | 256.8 | 226.0 | 213.1 |
 
-The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The run of d8cc957 had the machine to itself. It took 2153 s (35.9 minutes) of wall time and 251 minutes of CPU time, so the 8 cores were busy for 88% of it.
+The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The runs of d8cc957 and 7764c44 had the machine to themselves. They took 2153 s and 2073 s (35.9 and 34.6 minutes) of wall time and 251 and 239 minutes of CPU time, so the 8 cores were busy for 87 to 88% of them. Their figures differ only in the offset rows, since 7764c44 changed the offset bench's step and nothing else that a bench simulates.
 
-CI therefore stays above the specification's aim of 30 minutes, within 40. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of d8cc957 the pattern bench at fast and 1.08 V started 27 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
+CI therefore stays above the specification's aim of 30 minutes, within 40. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
 
 ## Layout of the repository
 

@@ -22,7 +22,7 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
 | Q[15:0] | output | Read data, held until the next read |
-| VREF | input | Reference, VDD - 250 mV nominal, VDD - 400 mV to VDD - 150 mV from a stiff source, from a source of up to 80 kOhm at nominal (see Driving VREF) |
+| VREF | input | Reference, VDD - 250 mV nominal, VDD - 300 mV to VDD - 150 mV from a stiff source (see Driving VREF) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Timing
@@ -49,9 +49,9 @@ Setup and hold are taken between the 50% points of the data and of CLK at the pi
 | Sense window, least of the eight reads | 258 mV at typical, 236 mV at slow, 261 mV at fast, 203 mV at sf, 259 mV at fs | at least 150 mV | `read`, extracted column |
 | Sense window with VREF from a 10 kOhm divider | 212 mV at sf to 236 mV at slow | at least 150 mV (the project's row) | `vref`, extracted column |
 | Bitline shift between all-0 and all-1 unselected rows | 0.30 mV at fast, 0.27 mV at slow and typical | at most 15 mV at fast | `read`, extracted column |
-| Sense amplifier offset sigma, 30 samples | 5.31 to 6.46 mV over the five corners | at most 10 mV | `offset`, schematic |
+| Sense amplifier offset sigma, 30 samples | 5.32 to 6.52 mV over the five corners | at most 10 mV | `offset`, schematic |
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model_offset`, schematic sense amplifier |
-| Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +28 mV over the five corners | none | `offset`, schematic |
+| Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +27 mV over the five corners | none | `offset`, schematic |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm`, schematic |
 | Read energy per word | 3.44 pJ at typical | at most 4 pJ, and the project's budget of 3.5 pJ | `energy`, extracted column |
 | Hold leakage per bit | 0.92 nA at fast and 25 C, 14.9 nA at fast and 105 C | at most 1.5 nA at 25 C, 20 nA at 105 C (stretch) | `leakage`, extracted column |
@@ -92,25 +92,25 @@ The `model` bench runs the read bench's own deck on the whole array with the ext
 | Read current at VREF (uA) | 48.2 | 25.7 | 67.4 | 29.6 | 73.2 |
 | Read current sigma (%) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
 | Offset sigma (mV) | 4.88 | 4.77 | 5.46 | 4.50 | 4.98 |
-| Systematic offset, others at 0 / 1 (mV) | -26.7 / +24.6 | -17.6 / +20.4 | -32.5 / +22.3 | -21.9 / +25.6 | -34.2 / +27.9 |
+| Systematic offset, others at 0 / 1 (mV) | -26.5 / +24.3 | -17.6 / +20.3 | -32.3 / +22.1 | -21.7 / +25.4 | -33.8 / +27.4 |
 | Input noise estimate (mV rms) | 0.48 | 0.56 | 0.61 | 0.39 | 0.40 |
 | VREFI in the macro on a read of 0 / 1 (V) | 0.9494 / 0.9569 | 0.8294 / 0.8378 | 1.0690 / 1.0763 | 0.8295 / 0.8363 | 1.0690 / 1.0772 |
 | VREFI error (mV) | 2.21 | 3.13 | 1.52 | 1.74 | 2.23 |
 | Margin, 16 cells (mV) | 234 | 222 | 242 | 184 | 232 |
-| Margin, 128 cells (mV) | -133 | -139 | -134 | -154 | -113 |
+| Margin, 128 cells (mV) | -133 | -139 | -133 | -154 | -112 |
 | log10 failure per bit, 128 cells | -0.0 | -0.0 | -0.0 | -0.0 | -0.0 |
 
 | Cells on RBL at sf | Margin of a 0 (mV) | Margin of a 1 (mV) | log10 failure per bit | log10 failure per macro |
 |---|---|---|---|---|
 | 16 | 184 | 232 | -13.9 | -11.5 |
-| 24 | 107 | 229 | -7.1 | -4.5 |
+| 24 | 107 | 230 | -7.1 | -4.5 |
 | 32 | 53 | 228 | -2.8 | -0.3 |
 | 48 | -20 | 225 | -0.0 | 0.0 |
-| 64 | -67 | 223 | -0.0 | 0.0 |
-| 80 | -99 | 222 | -0.0 | 0.0 |
-| 96 | -122 | 221 | -0.0 | 0.0 |
+| 64 | -67 | 224 | -0.0 | 0.0 |
+| 80 | -99 | 223 | -0.0 | 0.0 |
+| 96 | -122 | 222 | -0.0 | 0.0 |
 | 112 | -140 | 221 | -0.0 | 0.0 |
-| 128 | -154 | 220 | -0.0 | 0.0 |
+| 128 | -154 | 221 | -0.0 | 0.0 |
 
 These figures come from the model, from the `model` bench of the CI run named in the README at the five corners (`make model-plots` runs the same bench and script). The agreement is 4.7 to 14.9 mV, and the model's window of each level lies within 15 mV of the macro's own at every corner. At typical the model stops a read of 0 about 10 mV below the macro even at reltol 1e-4, and the macro's read of 0 from row 5 moves by 10 to 25 mV from one run to another at reltol 1e-3 (see the simulator settings). The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length.
 
@@ -137,26 +137,26 @@ Each figure is the least sense window over the three reads and sixteen columns, 
 
 ### VREF level
 
-The read bench was run at the five corners with VREF stepped from VDD - 450 mV to VDD - 100 mV in 50 mV steps from a 50 Ohm source (`make vref-range`, extracted column, on the circuit of commit c8df9fe, whose read path is the one in this datasheet). The worst sense window over the bench's eight reads is:
+The read bench was run at the five corners with VREF stepped from VDD - 450 mV to VDD - 100 mV in 50 mV steps from a 50 Ohm source (`make vref-range`, extracted column, on the netlists of commit ebcd0f0, whose read path is the one in this datasheet). The worst sense window over the bench's eight reads is:
 
 | VREF | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| VDD - 450 mV | 464 mV | 121 mV | 467 mV | 462 mV | 466 mV |
-| VDD - 400 mV | 414 mV | 171 mV | 417 mV | 413 mV | 416 mV |
-| VDD - 350 mV | 364 mV | 221 mV | 367 mV | 363 mV | 366 mV |
-| VDD - 300 mV | 313 mV | 271 mV | 317 mV | 313 mV | 315 mV |
-| VDD - 250 mV | 263 mV | 258 mV | 267 mV | 262 mV | 265 mV |
-| VDD - 200 mV | 213 mV | 208 mV | 217 mV | 212 mV | 215 mV |
-| VDD - 150 mV | 163 mV | 157 mV | 167 mV | 162 mV | 165 mV |
-| VDD - 100 mV | 113 mV | 107 mV | 116 mV | 112 mV | 114 mV |
+| VDD - 450 mV | 91.8 mV | 36.1 mV | 127.5 mV | 2.9 mV | 199.9 mV |
+| VDD - 400 mV | 141.8 mV | 86.1 mV | 177.4 mV | 52.9 mV | 249.9 mV |
+| VDD - 350 mV | 191.8 mV | 136.1 mV | 227.4 mV | 102.9 mV | 299.9 mV |
+| VDD - 300 mV | 241.8 mV | 186.1 mV | 277.4 mV | 152.9 mV | 309.4 mV |
+| VDD - 250 mV | 258.0 mV | 236.1 mV | 260.7 mV | 202.9 mV | 259.3 mV |
+| VDD - 200 mV | 207.8 mV | 203.3 mV | 210.6 mV | 207.3 mV | 209.1 mV |
+| VDD - 150 mV | 157.7 mV | 152.9 mV | 160.4 mV | 157.1 mV | 158.8 mV |
+| VDD - 100 mV | 107.4 mV | 102.5 mV | 110.3 mV | 106.9 mV | 108.5 mV |
 
-The window holds 150 mV at every corner for VREF from VDD - 400 mV to VDD - 150 mV, and by interpolation from about VDD - 420 mV to VDD - 143 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at slow sets the lower edge, because RBL of a read of 0 is still near 0.49 V at the sense instant there. Your reference must therefore stay within about 150 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs (up to 47 mV, at 20 kOhm and fast, in the table above). Read access moves by at most 0.17 ns over the range. The full tables, with read access, are in `doc/vref_range.md`.
+The window holds 150 mV at every corner for VREF from VDD - 300 mV to VDD - 150 mV, and by interpolation from about VDD - 303 mV to VDD - 147 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at sf sets the lower edge, because the timed row pulse stops RBL of a read of 0 there only about 0.45 V below VDD. Your reference must therefore stay within about 50 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs. Read access moves by at most 0.14 ns over the range in which the window holds (slow). The full tables, with read access, are in `doc/vref_range.md`.
 
-VREF at VDD - 300 mV gives a larger worst window at every corner, 271 mV at slow against 258 mV at VDD - 250 mV, since it balances the two levels at slow. The macro's nominal stays at VDD - 250 mV, because the whole CI run, with the source-impedance rows and the checkerboard, was made there.
+Before the row pulse was timed, the range was VDD - 420 mV to VDD - 143 mV (commit c8df9fe), since a read of 0 ran on towards VSS. The timer trades the lower part of that range for the read energy. No other step gives a larger worst window at every corner. VDD - 200 mV gives 203 mV at its worst corner (slow) against 203 mV at VDD - 250 mV (sf), and by interpolation VDD - 225 mV would give about 228 mV at sf and slow but less at the other corners, so the nominal stays at VDD - 250 mV.
 
 ## Hold leakage against temperature
 
-The hold current of the whole array, CLK low and half the cells at 0, divided by 256, in nA per bit, from `make leakage-temp` (the `leakage` bench at each corner's own supply, extracted column).
+The hold current of the whole array, CLK low and half the cells at 0, divided by 256, in nA per bit, from `make leakage-temp` (the `leakage` bench at each corner's own supply, extracted column). The sweep was run before RWL was cut at SAEG and the row pulse was timed, and was not run again. The CI run named in the README gives 0.915 nA at fast and 25 C and 14.9 nA at fast and 105 C, 1.5% below the table.
 
 | Corner | Supply | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C |
 |---|---|---|---|---|---|---|---|

@@ -121,7 +121,7 @@ The pulse was then built, first from that chain and then from a copy of the read
 
 ## An inverter-chain row timer ran ahead of the cells at sf
 
-The first row pulse came from three inverters whose two NMOS edges were 0.75 um long, started by RDEN and closing the row latch through a third input of its set gate. The read came to 3.37 pJ at typical, but the sense window fell to 155 mV at slow and 91 mV at sf, where the pulse ended with RBL of a read of 0 only 0.36 V below VDD. In a lumped run of the control and decoder the chain's pulse grew by 1.62 times from typical to slow and by 1.2 times to sf, while the bitline's drop at the row's fall went from 0.52 V at typical to 0.44 V at slow and 0.37 V at sf. The cells' short-channel read stack at 1.08 V and -40 C loses more current than long-channel inverters do, and no sizing of the chain changed that ratio by more than 2%. The timer is now a copy of two read stacks of the bitcell's own devices, which discharge a 4 um by 4 um MIM capacitor into an inverter, so the pulse follows the cells' current. The drop at the row's fall then spans 0.48 V at sf to 0.70 V at fs in the lumped run, the sense window is 202 mV at sf and 239 mV at slow, and the read takes 3.44 pJ at typical, 0.07 pJ more than with the chain, of which about 0.05 pJ charges the timer itself (energy and read benches, extracted column).
+The first row pulse came from three inverters whose two NMOS edges were 0.75 um long, started by RDEN and closing the row latch through a third input of its set gate. The read came to 3.37 pJ at typical, but the sense window fell to 155 mV at slow and 91 mV at sf, where the pulse ended with RBL of a read of 0 only 0.36 V below VDD. In a lumped run of the control and decoder the chain's pulse grew by 1.62 times from typical to slow and by 1.2 times to sf, while the bitline's drop at the row's fall went from 0.52 V at typical to 0.44 V at slow and 0.37 V at sf. The cells' short-channel read stack at 1.08 V and -40 C loses more current than long-channel inverters do, and no sizing of the chain changed that ratio by more than 2%. The timer is now a copy of two read stacks of the bitcell's own devices, which discharge a 4 um by 4 um MIM capacitor into an inverter, so the pulse follows the cells' current. The drop at the row's fall then spans 0.48 V at sf to 0.70 V at fs in the lumped run, the sense window is 202 mV at sf and 239 mV at slow, and the read takes 3.44 pJ at typical, 0.07 pJ more than with the chain, about 0.03 pJ of it in the timer itself and the rest in the longer pulse at typical (energy and read benches, extracted column).
 
 ## Checkerboard stopped at the clock source with steps of 1 ns
 
@@ -134,4 +134,16 @@ With the timed row pulse, the model's agreement with the macro's read rose to 33
 ## The clock source stopped the pattern bench again
 
 In the first CI run with the timed row pulse (commit 3f36500), the pattern bench at slow stopped at 66.2 ns on 'timestep too small' at the node between the bench's 50 Ohm clock source and its clock buffer, while the bus, clock and cell nodes were quiet, so the row failed for want of a figure. Rerun from that run's own deck, the first 120 ns stopped at the same instant, stopped at 2.7 ns with steps of up to 200 ps, and stopped at 66.2 ns at the buffer's inner node with an absolute current tolerance of 10 pA. With 20 fF or 50 fF on the node, for the pin and trace that a real clock drives, both runs went through. The harness now carries 20 fF of the kit's parasitic capacitor there, which delays CLK by about 1 ps.
+
+## CI past its 30-minute aim
+
+The specification aims CI at 30 minutes on 8 cores. Three attempts since the CI runs of 48 to 56 minutes have brought it to about 35 minutes, and none reached 30:
+
+| Attempt | CI run | Wall time | Outcome |
+|---|---|---|---|
+| reltol 1e-3 and steps of up to 500 ps for the whole-array benches (see the simulator settings) | ea0028b | 2217 s | checkerboard from about 50 to 23 CPU minutes |
+| the column's configuration beside the macro's, the timed row pulse in place | d8cc957 | 2153 s | 251 CPU minutes, cores busy for 88% of the run |
+| the offset bench's trials with steps of up to 30 ps, 42% fewer iterations | 7764c44 | 2073 s | offset bench from 62.7 to 43.7 CPU minutes, but the last row started only 30 s earlier |
+
+What is left is set by the order in which signoff starts the rows. It starts them in the order of the limits file, the longest first, and the project's own rows after them, so the pattern bench at fast and 1.08 V, a 6-minute run, starts only once the 150 offset samples have started, about 27 minutes into the run, and ends after every other simulation. The macro's rows take about 213 CPU minutes of analysis, of which the read bench and the model's read of the macro, the same deck, take about 80, so 8 cores cannot bring the run much below 30 minutes without a cheaper whole-array read.
 
