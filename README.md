@@ -127,7 +127,7 @@ Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the 
 | leakage, two runs | | 1.5 | 1.5 | 1.5 |
 | all benches | about 293 | 256.8 | 226.0 | 213.1 |
 
-The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The runs of d8cc957 and 7764c44 had the machine to themselves. They took 2153 s and 2073 s (35.9 and 34.6 minutes) of wall time and 251 and 239 minutes of CPU time, so the 8 cores were busy for 87 to 88% of them. Their figures differ only in the offset rows, since 7764c44 changed the offset bench's step and nothing else that a bench simulates.
+The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The runs of d8cc957 and 7764c44 had the machine to themselves. They took 2153 s and 2073 s (35.9 and 34.6 minutes) of wall time and 251 and 239 minutes of CPU time, so the 8 cores were busy for 87 to 88% of them. Their figures differ only in the offset rows, since 7764c44 changed the offset bench's step and nothing else that a bench simulates. A run of 5157b52, which changed documents only, took 1992 s, so the wall time varies by a minute or two from run to run.
 
 CI therefore stays above the specification's aim of 30 minutes, within 40. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
 
