@@ -5,11 +5,15 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep vref-range setup-hold leakage-temp model-plots read-waveform clean
+.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep vref-range sae-phase energy-blocks setup-hold leakage-temp model-plots read-waveform clean
 
-# checkerboard through the whole array at typical
+# checkerboard through the whole array at typical, with its phases shown from the run's log as they end
+MAIN_RUN := build/main
 main: layout
-	signoff sim signoff/weyrbl.toml checkerboard --corner typical
+	rm -rf $(MAIN_RUN)
+	signoff sim signoff/weyrbl.toml checkerboard --corner typical --out $(MAIN_RUN) & pid=$$!; \
+	tail -F --pid=$$pid $(MAIN_RUN)/spec/checkerboard/typical/run.log 2>/dev/null | grep --line-buffered '^checkerboard:'; \
+	wait $$pid
 
 # what CI runs
 test: check-generated unit layout-rules signoff
@@ -80,6 +84,24 @@ vref-range: layout
 	$(VREF_RANGE_SIM) > $(VREF_RANGE_OUT).log 2>&1 || echo 'vref-range: see $(VREF_RANGE_OUT).log, a step missed the window or a run failed'
 	python3 benches/vref_range.py $(VREF_RANGE_OUT)/spec/values.csv $(VREF_RANGE_TABLE) --corners $(VREF_RANGE_CORNERS) --steps $(VREF_RANGE_STEPS) --command '$(VREF_RANGE_SIM)' --commit "$(VREF_RANGE_COMMIT)"
 
+# sense window and read access against SAE's phase after CLK at every corner, outside CI
+# signoff sim exits non-zero once a phase leaves less than 150 mV, which the sweep is meant to find.
+# The table script stands in, and fails on any corner or phase without a figure.
+SAE_PHASE_CORNERS ?= typical,slow,fast,sf,fs
+SAE_PHASE_STEPS ?= 2.0n,2.5n,3.0n,3.5n,4.0n
+SAE_PHASE_CORES ?= 4
+SAE_PHASE_OUT ?= build/sae_phase
+SAE_PHASE_COMMIT = $(shell git describe --always --dirty)
+SAE_PHASE_SIM = signoff sim -j $(SAE_PHASE_CORES) signoff/weyrbl.toml read --corner $(SAE_PHASE_CORNERS) --at sae_phase=$(SAE_PHASE_STEPS) --out $(SAE_PHASE_OUT)
+sae-phase: layout
+	mkdir -p $(dir $(SAE_PHASE_OUT))
+	$(SAE_PHASE_SIM) > $(SAE_PHASE_OUT).log 2>&1 || echo 'sae-phase: see $(SAE_PHASE_OUT).log, a phase missed the window or a run failed'
+	python3 benches/sae_phase.py $(SAE_PHASE_OUT)/spec/values.csv doc/sae_phase.md --corners $(SAE_PHASE_CORNERS) --phases $(SAE_PHASE_STEPS) --command '$(SAE_PHASE_SIM)' --commit "$(SAE_PHASE_COMMIT)"
+
+# read energy by supply branch at typical, outside CI, since the meters slow the run about twentyfold
+energy-blocks: layout
+	signoff sim benches/weyrbl_breakdown.toml energy_blocks --corner typical --out build/energy_blocks
+
 # input register setup and hold at every corner, outside CI
 setup-hold:
 	signoff sim -j 3 signoff/weyrbl.toml setup_hold --corner typical,slow,fast,sf,fs --out build/setup_hold
@@ -112,7 +134,7 @@ generated:
 	python3 benches/make_stimulus.py
 
 check-generated: generated
-	git diff --exit-code -- cells benches/stimulus benches/energy_harness.inc
+	git diff --exit-code -- cells benches/stimulus benches/energy_harness.inc benches/retention_harness.inc
 
 clean:
 	rm -rf build

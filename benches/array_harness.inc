@@ -11,6 +11,11 @@
 .include ../cells/weyrbl_write_driver.sp
 .include ../cells/weyrbl_decoder.sp
 .include ../cells/weyrbl_control.sp
+.include ../cells/weyrbl_power.sp
+.include ../cells/weyrbl_retention.sp
+.include ../cells/weyrbl_monitor.sp
+.include ../cells/weyrbl_nor2.sp
+.include ../cells/weyrbl_isolation.sp
 .include ../cells/weyrbl_column.sp
 .include ../cells/weyrbl_array.sp
 
@@ -28,9 +33,19 @@ xclock clk clock_source vbench 0 sg13g2_buf_8
 * 20 fF of pin and trace on the clock buffer's input. With its gate alone behind 50 Ohm, the node
 * stopped the pattern bench at slow on 'timestep too small' once the row pulse was timed.
 xclock_pin clock_source 0 cparasitic c=20f
-vsae sae_drive 0 pulse(0 {clock_on*vdd} 8n 100p 100p 6n {20n + (1-clock_on)*1})
+* SAE rises sae_phase after CLK and falls 1 ns before it
+.param sae_phase=3n
+vsae sae_drive 0 pulse(0 {clock_on*vdd} {5n + sae_phase} 100p 100p {9n - sae_phase} {20n + (1-clock_on)*1})
 rsae sae_drive sae_source 50
 xsae sae sae_source vbench 0 sg13g2_buf_2
+
+* retention request and RETOK clear, idle unless a bench sets their times
+* ret_start is RET's level before it rises, VDD for a bench that starts in retention
+.param ret_rise=1 ret_fall=2 retclr_at=1 ret_start=0
+vret ret_drive 0 pwl(0 {ret_start} {ret_rise} {ret_start} {ret_rise+100p} {vdd} {ret_fall} {vdd} {ret_fall+100p} 0)
+rret ret_drive ret 50
+vretclr retclr_drive 0 pwl(0 0 {retclr_at} 0 {retclr_at+100p} {vdd} {retclr_at+5n} {vdd} {retclr_at+5.1n} 0)
+rretclr retclr_drive retclr 50
 
 * controller flops, cleared for the first edge
 vreset reset_drive 0 pwl(0 0 2n 0 2.1n {vdd})
@@ -59,7 +74,7 @@ xflop_d14 d14 clk next_d14 reset_b vbench 0 sg13g2_dfrbpq_1
 xflop_d15 d15 clk next_d15 reset_b vbench 0 sg13g2_dfrbpq_1
 
 * macro
-xarr clk sae re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd 0 weyrbl_array
+xarr clk sae re we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref ret retclr retok vdd 0 weyrbl_array
 
 * output loads
 xload0 qn0 q0 vbench 0 sg13g2_inv_1
@@ -78,3 +93,4 @@ xload12 qn12 q12 vbench 0 sg13g2_inv_1
 xload13 qn13 q13 vbench 0 sg13g2_inv_1
 xload14 qn14 q14 vbench 0 sg13g2_inv_1
 xload15 qn15 q15 vbench 0 sg13g2_inv_1
+xload_retok retokn retok vbench 0 sg13g2_inv_1

@@ -15,7 +15,18 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v
 * clock buffer's input and inner node) while the bench flops came out of reset, so the voltage
 * tolerance is 10 uV, far below a bit.
 option vntol=1e-5
+
+* report each phase as it ends, since the run takes about 20 minutes
+stop when time > 365n
 tran 50p 1345n 0 500p
+echo "checkerboard: 16 words written by 365 ns"
+delete all
+stop when time > 1005n
+resume
+echo "checkerboard: 16 words read and their inverses written by 1005 ns"
+delete all
+resume
+echo "checkerboard: 16 inverse words read by 1345 ns"
 rusage time
 set wr_singlescale
 set wr_vecnames

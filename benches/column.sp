@@ -28,12 +28,14 @@ rref vref_source vref 50
 xreference_r vref vrefi 0 rppd w=1u l=296u
 xreference_c vrefi 0 cap_cmim w=4.375u l=4.375u
 
-* column, unselected rows idle, write port off
+* column on one supply, unselected rows idle, write port off
 xdut 0 0 0 0 0 rwl5 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 rwl5 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd rwlb5 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd pch_n saeg vrefi q vdd 0 weyrbl_column
-xload qn q vbench 0 sg13g2_inv_1
++ vdd vdd pch_n saeg vrefi qb vdd vdd 0 weyrbl_column
+
+* one gate load on QB, whose output is the bit read
+xload q qb vbench 0 sg13g2_inv_1
 
 .control
 set num_threads=1

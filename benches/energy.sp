@@ -1,7 +1,7 @@
 * weyrbl read energy per word
 .csparam vhalf={vdd/2}
 .param clock_on=1
-.include energy_harness.inc
+.include array_harness.inc
 .include stimulus/energy.ic
 
 * reference from a stiff 50 Ohm source
@@ -34,8 +34,8 @@ vnext_d15 next_d15 0 0
 
 .control
 set num_threads=1
-let vsup = @vcolumns[dc]
-save i(vcontrol) i(vdecoder) i(vdrivers) i(vcolumns) i(vref) v(vdd_columns) v(vref_source) v(q0) v(q15) v(xarr.xcol0.xcell3_q) v(xarr.xcol8.xcell3_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xcell12_q) v(xarr.xcol8.xcell12_q) v(xarr.xcol15.xcell12_q) v(xarr.xcol0.xcell0_q) v(xarr.xcol1.xcell0_q)
+let vsup = @vdd[dc]
+save i(vdd) i(vref) v(vdd) v(vref_source) v(q0) v(q15) v(xarr.xcol0.xcell3_q) v(xarr.xcol8.xcell3_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xcell12_q) v(xarr.xcol8.xcell12_q) v(xarr.xcol15.xcell12_q) v(xarr.xcol0.xcell0_q) v(xarr.xcol1.xcell0_q)
 tran 20p 85n 0 50p
 rusage time
 
@@ -56,41 +56,33 @@ meas tran fall_q0 when v(q0)=$&vhalf fall=1 from=65n to=85n
 meas tran rise_q15 when v(q15)=$&vhalf rise=1 from=45n to=65n
 meas tran fall_q15 when v(q15)=$&vhalf fall=1 from=65n to=85n
 
-* VDD charge of each block over both read cycles
+* VDD charge over each read cycle
 * The row counts VDD alone. VREFI draws from the VREF source, so its figure stands apart.
-* A block whose measure fails keeps the 1e30 placeholder and stops the run.
-meas tran supply avg v(vdd_columns) from=45n to=85n
+* A measure that fails keeps the 1e30 placeholder and stops the run. The energy_blocks bench breaks
+* the read down by supply branch outside CI.
+meas tran supply avg v(vdd) from=45n to=85n
 meas tran reference_level avg v(vref_source) from=45n to=85n
-foreach source vcontrol vdecoder vdrivers vcolumns vref
-  let one_$source = 1e30
-  let zero_$source = 1e30
-  meas tran one_$source integ i($source) from=45n to=65n
-  meas tran zero_$source integ i($source) from=65n to=85n
-  if abs(one_$source) gt 1e20 or abs(zero_$source) gt 1e20
-    echo "energy bench: no charge from $source"
-    quit 1
-  end
+let one_vdd = 1e30
+let zero_vdd = 1e30
+let one_vref = 1e30
+let zero_vref = 1e30
+meas tran one_vdd integ i(vdd) from=45n to=65n
+meas tran zero_vdd integ i(vdd) from=65n to=85n
+meas tran one_vref integ i(vref) from=45n to=65n
+meas tran zero_vref integ i(vref) from=65n to=85n
+if abs(one_vdd) gt 1e20 or abs(zero_vdd) gt 1e20 or abs(one_vref) gt 1e20 or abs(zero_vref) gt 1e20
+  echo "energy bench: no charge from VDD or VREF"
+  quit 1
 end
-let energy_one = -(one_vcontrol + one_vdecoder + one_vdrivers + one_vcolumns)*supply*1e12
-let energy_zero = -(zero_vcontrol + zero_vdecoder + zero_vdrivers + zero_vcolumns)*supply*1e12
+let energy_one = -one_vdd*supply*1e12
+let energy_zero = -zero_vdd*supply*1e12
 print energy_one energy_zero
 
-* worse of the two reads, and its blocks
-let read_energy_pj = energy_one
-let control_energy_pj = -one_vcontrol*supply*1e12
-let decoder_energy_pj = -one_vdecoder*supply*1e12
-let drivers_energy_pj = -one_vdrivers*supply*1e12
-let columns_energy_pj = -one_vcolumns*supply*1e12
-let vref_energy_pj = -one_vref*reference_level*1e12
-if energy_zero gt energy_one
-  let read_energy_pj = energy_zero
-  let control_energy_pj = -zero_vcontrol*supply*1e12
-  let decoder_energy_pj = -zero_vdecoder*supply*1e12
-  let drivers_energy_pj = -zero_vdrivers*supply*1e12
-  let columns_energy_pj = -zero_vcolumns*supply*1e12
-  let vref_energy_pj = -zero_vref*reference_level*1e12
-end
+* the worse of the two reads
+let worse = energy_zero gt energy_one
+let read_energy_pj = worse*energy_zero + (1 - worse)*energy_one
+let vref_energy_pj = -(worse*zero_vref + (1 - worse)*one_vref)*reference_level*1e12
 print read_energy_pj
-print control_energy_pj decoder_energy_pj drivers_energy_pj columns_energy_pj vref_energy_pj
+print vref_energy_pj
 .endc
 .end

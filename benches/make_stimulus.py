@@ -11,13 +11,15 @@ WORDS = 16
 BITS = 16
 MASK = (1 << BITS) - 1
 HERE = Path(__file__).resolve().parent / "stimulus"
-LATCH_Q, LATCH_QB = "qi", "qbi"
+LATCH_Q = "qi"
 
 # The array benches simulate the column's flat extraction, in which the net q of xcell5 is
 # xcell5_q. signoff renames such nets in a deck only for a cell instanced in the deck itself,
 # which the lone column bench does and the array benches, through weyrbl_array, do not.
 ARRAY_CELL = "xarr.xcol{bit}.xcell{row}_{node}"
 ARRAY_LATCH = "xarr.xcol{bit}.xsense_{node}"
+# the latch's other node is the column's port QB, which takes the array's net name
+ARRAY_LATCH_QB = "xarr.qb{bit}"
 
 
 def checkerboard_word(address):
@@ -54,6 +56,41 @@ def pattern():
     ]
 
 
+def retention():
+    """Rows 0, 5, 10 and 15 written, the clock stopped through a retention, then the four rows read back.
+
+    Cycle numbers of the retention bench's events are those of RETENTION below.
+    """
+    word, inverse = 0xA5C3, 0xA5C3 ^ MASK
+    written = [(0, word), (5, inverse), (10, word), (15, inverse)]
+    first_read = RETENTION["first_read_cycle"]
+    ops = [("idle",), ("idle",)] + [("write", row, value) for row, value in written]
+    ops += [("idle",)] * (first_read - len(ops))
+    ops += [("read", row, value) for row, value in written]
+    return ops
+
+
+# The clock stops after the writes and starts again once the wake-up has ended. RET rises two
+# cycles after the last write and falls after 2 us in retention, 100 ns before the first read's edge.
+RETENTION = {"last_clock_cycle": 7, "first_read_cycle": 120}
+
+
+def retention_clock(ops):
+    """CLK and SAE sources with the cycles between last_clock_cycle and first_read_cycle left out."""
+    running = [cycle for cycle in range(len(ops) + 1)
+               if cycle <= RETENTION["last_clock_cycle"] or cycle >= RETENTION["first_read_cycle"]]
+    sources = []
+    for name, rise, fall in (("clock", 0.0, PERIOD_NS / 2), ("sae", None, PERIOD_NS / 2 - 1)):
+        points = ["0 0"]
+        for cycle in running:
+            start = FIRST_EDGE_NS + cycle * PERIOD_NS
+            up = f"{start + rise:g}n" if rise is not None else f"{{{start:g}n + sae_phase}}"
+            up_end = f"{start + rise + EDGE_NS:g}n" if rise is not None else f"{{{start + EDGE_NS:g}n + sae_phase}}"
+            points += [f"{up} 0", f"{up_end} {{vdd}}", f"{start + fall:g}n {{vdd}}", f"{start + fall + EDGE_NS:g}n 0"]
+        sources.append(f"v{name} {name}_drive 0 pwl(" + " ".join(points) + ")")
+    return sources
+
+
 def inputs(ops):
     """The value of every macro input in each bench cycle. Data changes every cycle, reads included."""
     rows, data, address = [], 0x0F0F, 0
@@ -85,10 +122,11 @@ def pwl(levels):
     return "pwl(" + " ".join(points) + ")"
 
 
-def write(name, ops):
+def write(name, ops, extra=()):
     rows = inputs(ops)
     stop_ns = FIRST_EDGE_NS + (len(ops) + 1) * PERIOD_NS
     lines = [f"* {name} inputs (written by make_stimulus.py)", f"* stop at {stop_ns:g} ns", ""]
+    lines += list(extra)
     for signal in rows[0]:
         lines.append(f"vnext_{signal} next_{signal} 0 " + pwl([row[signal] for row in rows]))
     (HERE / f"{name}.inc").write_text("\n".join(lines) + "\n")
@@ -121,7 +159,7 @@ def initial(name, word_of_row, latch):
             cell = (ARRAY_CELL.format(bit=bit, row=row, node=node) for node in ("q", "qb"))
             lines.append(held(*cell, word_of_row(row, bit)))
     for bit in range(BITS):
-        lines.append(held(*(ARRAY_LATCH.format(bit=bit, node=node) for node in (LATCH_Q, LATCH_QB)), latch))
+        lines.append(held(ARRAY_LATCH.format(bit=bit, node=LATCH_Q), ARRAY_LATCH_QB.format(bit=bit), latch))
     write_initial(name, lines)
 
 
@@ -129,8 +167,35 @@ def initial_column(name, row, latch):
     """Type out .ic lines for the storage nodes and the output latch of the lone column bench."""
     lines = [held(f"xdut.xcell{each}.q", f"xdut.xcell{each}.qb", "stored" if each == row else "unselected")
              for each in range(WORDS)]
-    lines.append(held(f"xdut.xsense.{LATCH_Q}", f"xdut.xsense.{LATCH_QB}", latch))
+    lines.append(held(f"xdut.xsense.{LATCH_Q}", "qb", latch))
     write_initial(name, lines)
+
+
+def dc_hold(name, weight_of_cell):
+    """Type out sources that hold the retention state for a DC analysis, on while HOLD_DC is 1.
+
+    A DC solution of the whole array lets symmetric latches settle anywhere, so each cell's node
+    that stores 0 is pulled to VSS, Q by the weight that weight_of_cell gives and QB by its
+    complement, each canary's FAIL node (its preset state), the sequencer's RET latch towards RET
+    high and the RETOK latch towards high. Each hold is a 0.1 S conductance to VSS scaled by HOLD_DC,
+    which the deck defines, so it carries nothing while HOLD_DC is 0.
+    """
+    holds = []
+    for row in range(WORDS):
+        for bit in range(BITS):
+            weight = weight_of_cell(row, bit)
+            complement = {"0": "1", "1": "0"}.get(weight, f"(1-{weight})")
+            for node, scale in (("q", weight), ("qb", complement)):
+                if scale != "0":
+                    holds.append((f"{bit}_{row}_{node}", ARRAY_CELL.format(bit=bit, row=row, node=node), scale))
+    holds += [(f"canary{canary}", f"xarr.xmonitor.fail{canary}", "1") for canary in range(4)]
+    holds += [("sequencer", "xarr.xretention.xb", "1"), ("retok", "xarr.xmonitor.ok_n", "1")]
+    lines = [f"* {name}: latch states held for a DC analysis (written by make_stimulus.py)", ""]
+    for label, node, scale in holds:
+        factor = "" if scale == "1" else f"{scale}*"
+        lines.append(f"bhold_{label} {node} 0 i={factor}0.1*v(hold_dc)*v({node})")
+    (HERE / f"{name}.inc").write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}.inc")
 
 
 def offset_others(name, columns):
@@ -138,13 +203,13 @@ def offset_others(name, columns):
     lines = [f"* {name}: the offset bench's other columns (written by make_stimulus.py)", ""]
     for k in range(1, columns):
         lines += [
-            f"xother{k} other_bl{k} vrefi saeg other_q{k} vdd 0 weyrbl_sense",
-            f"xother_load{k} other_qn{k} other_q{k} vbench 0 sg13g2_inv_1",
+            f"xother{k} other_bl{k} vrefi saeg other_qb{k} vdd 0 weyrbl_sense",
+            f"xother_load{k} other_q{k} other_qb{k} vbench 0 sg13g2_inv_1",
             f"xother_balance{k} other_bl{k} 0 cap_cmim w=3.6u l=3.6u",
             f"xother_wire{k} other_bl{k} 0 cparasitic c=9f",
             f"xother_precharge{k} other_bl{k} vdd vdd weyrbl_precharge",
             f"sother{k} other_level other_bl{k} start_control 0 start_switch",
-            f".ic v(xother{k}.qi)=0 v(xother{k}.qbi)={{vdd}}",
+            f".ic v(xother{k}.qi)=0 v(other_qb{k})={{vdd}}",
         ]
     (HERE / f"{name}.inc").write_text("\n".join(lines) + "\n")
     print(f"wrote {name}.inc")
@@ -169,3 +234,14 @@ if __name__ == "__main__":
 
     # leakage: a checkerboard, half the cells at 0
     initial("leakage", lambda row, bit: str((row + bit) % 2), "0")
+
+    # retention leakage: every cell at the level of stored, held for the DC sweep
+    dc_hold("retention_leakage", lambda row, bit: "(1-stored)")
+
+    # retention: the written rows start from the inverse of their word, the rest a checkerboard
+    ops = retention()
+    write("retention", ops, retention_clock(ops))
+    start = {row: ~value & MASK for kind, *rest in ops if kind == "write" for row, value in [rest]}
+    stored = {row: value for kind, *rest in ops if kind == "write" for row, value in [rest[:2]]}
+    initial("retention", lambda row, bit: str((start[row] >> bit) & 1) if row in start else str((row + bit) % 2), "0")
+    dc_hold("retention_dc", lambda row, bit: "0" if ((stored[row] >> bit) & 1 if row in stored else (row + bit) % 2) else "1")

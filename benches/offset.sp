@@ -2,6 +2,7 @@
 .include ../cells/weyrbl_bitcell.sp
 .include ../cells/weyrbl_precharge.sp
 .include ../cells/weyrbl_sense.sp
+.include ../cells/weyrbl_nor2.sp
 
 * supplies, the bench logic on its own
 vdd vdd 0 {vdd}
@@ -12,8 +13,9 @@ vsae sae_source 0 pulse(0 {vdd} 1n 50p 50p 3n 20n)
 xsae saeg sae_source vbench 0 sg13g2_buf_4
 xwire_saeg saeg 0 cparasitic c=12f
 
-* sense amplifier with a one-gate output load
-xdut inp vrefi saeg q vdd 0 weyrbl_sense
+* sense amplifier, QB through the isolation NOR into a one-gate load
+xdut inp vrefi saeg qb vdd 0 weyrbl_sense
+xisolation qb 0 q vdd 0 weyrbl_nor2
 xload qn q vbench 0 sg13g2_inv_1
 xwire_q q 0 cparasitic c=5f
 
@@ -79,11 +81,11 @@ vstart start_level 0 {vdd-0.25}
 vstart_control start_control 0 pwl(0 1 0.2n 1 0.25n 0)
 sstart start_level inp start_control 0 start_switch
 .model start_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
-.ic v(xdut.qi)=0 v(xdut.qbi)={vdd}
+.ic v(xdut.qi)=0 v(qb)={vdd}
 
 .control
 set num_threads=1
-save v(q) v(xcell0.q) v(xcell2.q) v(xcell14.q) v(xcell1.q) v(xcell3.q) v(xcell15.q) v(xdut.qi) v(xdut.qbi) v(xother1.qi) v(xother1.qbi) v(xother15.qi) v(xother15.qbi)
+save v(q) v(xcell0.q) v(xcell2.q) v(xcell14.q) v(xcell1.q) v(xcell3.q) v(xcell15.q) v(xdut.qi) v(qb) v(xother1.qi) v(other_qb1) v(xother15.qi) v(other_qb15)
 let vsup = @vdd[dc]
 
 * search bounds 120 mV either side, kept as control variables because every transient opens a new plot
@@ -117,7 +119,7 @@ rusage time
 set ic_bench = offset
 set ic_plots = ( tran1 )
 set ic_time = 0.2n
-set ic_nodes = ( xcell0.q xcell2.q xcell14.q xdut.qi xother1.qi xother15.qi xcell1.q xcell3.q xcell15.q xdut.qbi xother1.qbi xother15.qbi )
+set ic_nodes = ( xcell0.q xcell2.q xcell14.q xdut.qi xother1.qi xother15.qi xcell1.q xcell3.q xcell15.q qb other_qb1 other_qb15 )
 set ic_levels = ( 0 0 0 0 0 0 vsup vsup vsup vsup vsup vsup )
 .endc
 .include ic_check.inc

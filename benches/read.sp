@@ -46,7 +46,7 @@ save v(xarr.rwl5) v(xarr.rwl15) v(xarr.saeg) v(xarr.vrefi) v(q0) v(q1) v(q2) v(q
 + v(xarr.xcol0.xcell15_q) v(xarr.xcol1.xcell15_q) v(xarr.xcol2.xcell15_q) v(xarr.xcol3.xcell15_q) v(xarr.xcol4.xcell15_q) v(xarr.xcol5.xcell15_q) v(xarr.xcol6.xcell15_q) v(xarr.xcol7.xcell15_q)
 + v(xarr.xcol8.xcell15_q) v(xarr.xcol9.xcell15_q) v(xarr.xcol10.xcell15_q) v(xarr.xcol11.xcell15_q) v(xarr.xcol12.xcell15_q) v(xarr.xcol13.xcell15_q) v(xarr.xcol14.xcell15_q) v(xarr.xcol15.xcell15_q)
 + v(xarr.xcol0.xcell0_q) v(xarr.xcol7.xcell10_q) v(xarr.xcol15.xcell3_q) v(xarr.xcol0.xsense_qi) v(xarr.xcol15.xsense_qi)
-+ v(clk)
++ v(clk) v(xarr.vddp) v(xarr.vdda)
 
 * four runs of two reads each, leaving the plots tran1 to tran4
 * Row 5 holds the stored word and row 15 its inverse, so Q toggles at both reads.
@@ -93,6 +93,23 @@ set access = 0
 set window = 1
 set shift = 0
 set clock_to_q = 0
+
+* largest drop of the gated supplies below VDD through both reads of every run
+set drop = 0
+foreach run 1 2 3 4
+  setplot tran$run
+  meas tran vddp_low min v(xarr.vddp) from=20n
+  meas tran vdda_low min v(xarr.vdda) from=20n
+  let run_drop = vsup - vddp_low
+  if vsup - vdda_low gt run_drop
+    let run_drop = vsup - vdda_low
+  end
+  if run_drop gt $drop
+    set drop = "$&run_drop"
+  end
+end
+let supply_drop_mv = $drop*1e3
+print supply_drop_mv
 foreach read 1 2
   set row_access = 0
   set row_window = 1

@@ -78,14 +78,18 @@ def windows(time, wave, level):
     return list(zip(edges[0::2], edges[1::2]))
 
 
-def check(waves, stop, reads, vdd, saeg="v(xarr.saeg)"):
-    """Read errors (wrong bits at the sample instants) and stray edges (Q edges outside SAEG high)."""
+def check(waves, stop, reads, vdd, saeg="v(xarr.saeg)", hold=None):
+    """Read errors (wrong bits at the sample instants) and stray edges (Q edges outside SAEG high).
+
+    With hold naming a signal, Q edges from its rise to the first SAEG after its fall are allowed,
+    since Q is forced to 0 while ISO is high and left to the output latches after it.
+    """
     time = waves.get("time")
     if time is None:
         raise ReadbackError("the waveform has no time column")
     if time[-1] < stop * (1 - 1e-6):
         raise ReadbackError(f"the run ends at {time[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
-    wanted = [f"v(q{bit})" for bit in range(BITS)] + [saeg]
+    wanted = [f"v(q{bit})" for bit in range(BITS)] + [saeg] + ([hold] if hold else [])
     missing = [name for name in wanted if name not in waves]
     if missing:
         raise ReadbackError(f"the waveform lacks {', '.join(missing)}")
@@ -100,10 +104,15 @@ def check(waves, stop, reads, vdd, saeg="v(xarr.saeg)"):
     sense = windows(time, waves[saeg], level)
     if not sense:
         raise ReadbackError("SAEG never rises")
+    allowed = list(sense)
+    if hold:
+        for start, end in windows(time, waves[hold], level):
+            following = [window[0] for window in sense if window[0] >= end]
+            allowed.append((start, following[0] if following else time[-1]))
     stray = 0
     for bit in range(BITS):
         for edge in crossings(time, waves[f"v(q{bit})"], level):
-            if edge > sense[0][0] and not any(start <= edge <= end for start, end in sense):
+            if edge > sense[0][0] and not any(start <= edge <= end for start, end in allowed):
                 print(f"Q{bit} moves at {edge * 1e9:.2f} ns outside SAEG")
                 stray += 1
     return read_errors, stray
@@ -114,13 +123,14 @@ def main(argv=None):
     parser.add_argument("expect", help="expected reads, from make_stimulus.py")
     parser.add_argument("--waves", default="readback.txt", help="wrdata file in the run folder")
     parser.add_argument("--vdd", type=float, default=None, help="supply; default $SIGNOFF_VDD")
+    parser.add_argument("--hold", help="vector whose high time, up to the next SAEG, allows Q edges (the retention bench's ISO)")
     args = parser.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         stop, reads = load_expect(args.expect)
         waves = load_waves(folder / args.waves)
-        read_errors, stray = check(waves, stop, reads, vdd)
+        read_errors, stray = check(waves, stop, reads, vdd, hold=args.hold.lower() if args.hold else None)
     except (ReadbackError, KeyError, ValueError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 1

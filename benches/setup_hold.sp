@@ -53,25 +53,25 @@ vsae sae 0 0
 vre re 0 0
 vwe we 0 0
 xcontrol clk sae re we a0 a1 a2 a3 aq0 aq1 aq2 aq3 rden wren wen saeg pch_n vdd 0 weyrbl_control
-xdecoder aq0 aq1 aq2 aq3 rden wren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 vdd 0 weyrbl_decoder
+xdecoder aq0 aq1 aq2 aq3 rden wren wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15 0 vdd vdd vdd 0 weyrbl_decoder
 
 * all sixteen write drivers, which load CLK and WEN as in the array
-xdriver0 d0 clk wen bl0 blb0 vdd 0 weyrbl_write_driver
-xdriver1 d1 clk wen bl1 blb1 vdd 0 weyrbl_write_driver
-xdriver2 d2 clk wen bl2 blb2 vdd 0 weyrbl_write_driver
-xdriver3 d3 clk wen bl3 blb3 vdd 0 weyrbl_write_driver
-xdriver4 0 clk wen bl4 blb4 vdd 0 weyrbl_write_driver
-xdriver5 0 clk wen bl5 blb5 vdd 0 weyrbl_write_driver
-xdriver6 0 clk wen bl6 blb6 vdd 0 weyrbl_write_driver
-xdriver7 0 clk wen bl7 blb7 vdd 0 weyrbl_write_driver
-xdriver8 0 clk wen bl8 blb8 vdd 0 weyrbl_write_driver
-xdriver9 0 clk wen bl9 blb9 vdd 0 weyrbl_write_driver
-xdriver10 0 clk wen bl10 blb10 vdd 0 weyrbl_write_driver
-xdriver11 0 clk wen bl11 blb11 vdd 0 weyrbl_write_driver
-xdriver12 0 clk wen bl12 blb12 vdd 0 weyrbl_write_driver
-xdriver13 0 clk wen bl13 blb13 vdd 0 weyrbl_write_driver
-xdriver14 0 clk wen bl14 blb14 vdd 0 weyrbl_write_driver
-xdriver15 0 clk wen bl15 blb15 vdd 0 weyrbl_write_driver
+xdriver0 d0 clk wen 0 bl0 blb0 vdd 0 weyrbl_write_driver
+xdriver1 d1 clk wen 0 bl1 blb1 vdd 0 weyrbl_write_driver
+xdriver2 d2 clk wen 0 bl2 blb2 vdd 0 weyrbl_write_driver
+xdriver3 d3 clk wen 0 bl3 blb3 vdd 0 weyrbl_write_driver
+xdriver4 0 clk wen 0 bl4 blb4 vdd 0 weyrbl_write_driver
+xdriver5 0 clk wen 0 bl5 blb5 vdd 0 weyrbl_write_driver
+xdriver6 0 clk wen 0 bl6 blb6 vdd 0 weyrbl_write_driver
+xdriver7 0 clk wen 0 bl7 blb7 vdd 0 weyrbl_write_driver
+xdriver8 0 clk wen 0 bl8 blb8 vdd 0 weyrbl_write_driver
+xdriver9 0 clk wen 0 bl9 blb9 vdd 0 weyrbl_write_driver
+xdriver10 0 clk wen 0 bl10 blb10 vdd 0 weyrbl_write_driver
+xdriver11 0 clk wen 0 bl11 blb11 vdd 0 weyrbl_write_driver
+xdriver12 0 clk wen 0 bl12 blb12 vdd 0 weyrbl_write_driver
+xdriver13 0 clk wen 0 bl13 blb13 vdd 0 weyrbl_write_driver
+xdriver14 0 clk wen 0 bl14 blb14 vdd 0 weyrbl_write_driver
+xdriver15 0 clk wen 0 bl15 blb15 vdd 0 weyrbl_write_driver
 
 * array wire loads
 xwire_clk clk 0 cparasitic c=12f

@@ -15,14 +15,14 @@ xregister_re RE CLK CLKB REQ REQN VDD VSS weyrbl_flop
 xregister_we WE CLK CLKB WEQ WEQN VDD VSS weyrbl_flop
 
 * delay CLK past register and predecoder settling
-* long channels set the delay with few stages and track the logic over corners
-xdelay1 CLK DELAY1 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
-xdelay2 DELAY1 DELAY2 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
-xdelay3 DELAY2 DELAY3 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
-xdelay4 DELAY3 DELAY4 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.5u lengthp=0.5u
+* Long channels set the delay with few stages and track the logic over corners. Two stages put CLKD
+* 0.13 ns after the predecoders settle at slow and 0.14 ns after at fast. Four stages of 0.5 um left
+* 0.53 ns at slow, which the read of 0 lacked when SAE came early.
+xdelay1 CLK DELAY1 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.6u lengthp=0.6u
+xdelay2 DELAY1 DELAY2 VDD VSS weyrbl_inv wn=0.3u wp=0.3u lengthn=0.6u lengthp=0.6u
 
 * form CLKD, rising late and falling with CLK
-xclockd_n CLK DELAY4 CLKDN VDD VSS weyrbl_nand2 wn=0.6u wp=0.6u
+xclockd_n CLK DELAY2 CLKDN VDD VSS weyrbl_nand2 wn=0.6u wp=0.6u
 * 0.6/1.2 drives two enable gates
 xclockd CLKDN CLKD VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 
@@ -59,8 +59,10 @@ xwrite WRITEN WREN VDD VSS weyrbl_inv wn=0.6u wp=1.2u
 xwrite_bus WRITEN WEN VDD VSS weyrbl_inv wn=1.5u wp=3.0u
 
 * gate the sense phase, 16 latch tails and 12 fF of wire
-xsense_n SAE READ SENSEN VDD VSS weyrbl_nand2 wn=0.6u wp=0.6u
-xsense SENSEN SAEG VDD VSS weyrbl_inv wn=1.0u wp=2.0u
+* SAEG rises from 10 to 90% in 0.48 ns at slow with these sizes, against 1.03 ns with 0.6/0.6 and
+* 1.0/2.0, so the latches decide sooner after the window is taken.
+xsense_n SAE READ SENSEN VDD VSS weyrbl_nand2 wn=1.2u wp=1.0u
+xsense SENSEN SAEG VDD VSS weyrbl_inv wn=1.0u wp=4.0u
 
 * precharge drive follows CLK, 16 PMOS of 1 um and 12 fF of wire
 xprecharge_n CLK PRECHARGE VDD VSS weyrbl_inv wn=0.3u wp=0.6u

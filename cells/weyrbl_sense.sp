@@ -1,6 +1,6 @@
 * weyrbl sense amplifier and output latch
 
-.subckt weyrbl_sense INP INN SAEG Q VDD VSS
+.subckt weyrbl_sense INP INN SAEG QB VDD VSS
 
 * tail, long and narrow to hold the pair near 40 uA each, where its gm/ID is about 12 per volt
 xtail TAIL SAEG VSS VSS sg13_lv_nmos w=0.5u l=0.6u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
@@ -26,18 +26,14 @@ xpre_mn MIDN SAEG VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-
 * NAND set-reset latch, holds while SETB and RESETB are both high
 * SETB and RESETB drive the bottom device of each stack, so their load does not depend on the stored bit.
 * With them on top, the previous read moved the offset by about 15 mV.
-* The 1 um pull-ups flip QI and QBI early on the slow tail of SETB and RESETB.
+* The 1 um pull-ups flip QI and QB early on the slow tail of SETB and RESETB.
 xset_p1 QI SETB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-xset_p2 QI QBI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
-xset_n1 QI QBI SET_STACK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.1e-13 pd=1.68u ps=0.94u
+xset_p2 QI QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+xset_n1 QI QB SET_STACK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.1e-13 pd=1.68u ps=0.94u
 xset_n2 SET_STACK SETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.1e-13 as=1.7e-13 pd=0.94u ps=1.68u
-xreset_p1 QBI RESETB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-xreset_p2 QBI QI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
-xreset_n1 QBI QI RESET_STACK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.1e-13 pd=1.68u ps=0.94u
+xreset_p1 QB RESETB VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
+xreset_p2 QB QI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+xreset_n1 QB QI RESET_STACK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.1e-13 pd=1.68u ps=0.94u
 xreset_n2 RESET_STACK RESETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.1e-13 as=1.7e-13 pd=0.94u ps=1.68u
-
-* output driver, about 8 fF of gate and wire on Q
-xout_p Q QBI VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u
-xout_n Q QBI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
 
 .ends weyrbl_sense

@@ -3,8 +3,9 @@ Design review findings
 
 The plan of weyrbl was reviewed before any circuit was drawn, again by reading the plan against
 the specification, and a third time once the schematic macro had landed (R9 to R15). The reviews of the retention
-mode's plan and of the signed-off macro gave R16 to R29, and the rows below hold those that the
-macro already carries (R18, R19, R21, R22 and the macro's part of R28). Each finding
+mode's plan and of the signed-off macro gave R16 to R29, and a review of the faster CI and of the
+model's read gave R30 and R31. The rows below hold those that the macro and the retention mode's
+circuit carry so far. Each finding
 below is a concrete case that broke the plan or the circuit, with the fix that the design now
 carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml`` and
 ``signoff/weyrbl_column.toml``, and figures come from the schematic unless a row says otherwise.
@@ -187,6 +188,23 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - Each run reads row 5 and then row 15, the top row of the drawn column, with opposite data,
        and prints the access, window and shift of each row beside the worst of both.
      - ``read`` bench at every corner on the extracted column.
+   * - R16
+     - A second RET edge during the wake-up presets the canaries again, so a failed retention
+       followed by RET low for 30 ns reads RETOK = 1.
+     - critical
+     - ``weyrbl_retention`` latches RET only while no sequence runs: a transparent latch whose
+       enable is the state agreeing with the last tap of its delay line. PRESET is a pulse of the
+       entry alone, and a new entry can only begin once SAMPLE of the wake-up has ended.
+     - ``monitor`` bench at typical with RET low for 30 ns and for 3 ns between a retention below
+       the canaries' trip and a clean one (row ``monitor_loss_kept``, RETOK 0 in both).
+   * - R17
+     - A clamp holding RWLB at VDDA would forward-bias the sink PMOS drains into the unpowered
+       VDDP well and power the periphery up through the retention clamp.
+     - major
+     - Only ISO-gated NMOS to VSS clamp the row lines (WL, RWL and each RWLB stage's input) and the
+       bitlines. The RWLB stage itself moves onto VDDA.
+     - ``retention_leakage`` bench at fast, 25 C and 105 C, with VDDA free at its DC balance,
+       printing VDDP (14 mV at 105 C, 54 mV at 25 C) and the clamp's current.
    * - R18
      - An isolation AND2 after each column output for the retention mode adds about 4 fF a bit
        and crowbar current, taking the read from 3.92 pJ to about 4.0 pJ, the limit.
@@ -194,10 +212,11 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - The energy bench breaks the read down by block, each block of a generated copy of the
        array on a supply of its own. RWL now falls at the end of a pulse timed by two copies of
        the cell's read stack, or once SAEG has risen, and the RWLB sink's gate stage shrank, for
-       3.44 pJ at typical. The isolation gate itself comes with the retention mode, as a NOR2 in
-       place of the column's output inverter.
-     - ``energy`` bench at typical with its breakdown (control, decoder, write drivers, columns,
-       VREF network), in the datasheet.
+       3.44 pJ at typical. With the retention mode a NOR2 of the column's latch node and ISO on VDD
+       drives Q in place of the column's output inverter, so the Q path gains no stage.
+     - ``energy`` bench at typical with its breakdown by supply branch (control, decoder, write
+       drivers, sense amplifiers on VDDP, cells and RWLB stages on VDDA, always-on blocks and the
+       power block), in the datasheet.
    * - R19
      - The checkerboard took 45 to 54 CPU minutes at reltol 1e-4, about 263 accepted timepoints
        and 5.5 Newton iterations each a cycle, and set CI's wall time at 48 to 56 minutes, before
@@ -231,6 +250,30 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        VDD - 450 mV to VDD - 100 mV at the five corners. The datasheet gives the range over which
        the window holds 150 mV at every corner.
      - ``make vref-range``, recorded in ``doc/vref_range.md`` and the datasheet.
+   * - R23
+     - With RWLB at 0 in retention the cells' read ports leak 1.3 to 1.7 times as much, which alone
+       breaks both retention budgets.
+     - critical
+     - The last stage of each RWLB driver sits on VDDA with its input held low by an ISO-gated NMOS,
+       so RWLB stays at VDDA, and the sixteen sinks share one 30 um footer that ISO_N turns off.
+     - ``retention_leakage`` bench, which prints RWLB at VDDA's level and the RWLB stages' share.
+   * - R25
+     - A clean retention after a failed one overwrote RETOK with 1.
+     - critical
+     - RETOK is a latch on VDD that SAMPLE can only clear, through a series NMOS pair of SAMPLE and
+       any canary's failed node, and that RETCLR sets.
+     - ``monitor`` bench at typical (rows ``monitor_loss_kept`` and ``monitor_clear``), and the
+       ``retention`` bench's RETOK after RETCLR and a clean retention (row ``retention_retok``).
+   * - R26
+     - The output latches on VDDA, the isolation PMOS and a minimum-length periphery header leave
+       no room in the 105 C retention budget.
+     - major
+     - The column's rail splits: cells and precharge on VDDA, the sense amplifier and its latch on
+       VDDP. The headers are 0.3 um long, and so is every always-on PMOS that holds an off state.
+       The always-on NMOS stay at 0.13 um, because a 0.3 um sg13_lv NMOS leaks about five times as
+       much in the kit's models.
+     - ``retention_leakage`` bench at fast, with the share of each block printed. Both retention
+       current rows stay open (``signoff/pending``, ``doc/failures.md``).
    * - R28
      - The plan budgets 3.8 pJ for a read with the retention mode, below the signed-off 3.92 pJ,
        while the mode only adds energy.
@@ -239,6 +282,17 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        block. Cutting RWL at SAEG reached 3.70 pJ. A row pulse timed by two copies of the cell's
        read stack now ends a read of 0 with its bitline about half-way down, which leaves 3.44
        pJ, with every sense window at least 203 mV (sf).
+       With the retention mode in place the same row holds the whole macro.
      - Row ``read_energy_budget``, met in the CI run named in the README, with the ``energy``
        bench's breakdown in the datasheet and the failure notes on the budget and on the first
        timer.
+   * - R30
+     - The read of 0 at slow met the sense window only while SAE came at most about 0.3 ns before
+       its nominal phase: 75 mV with SAE at 2.5 ns after CLK.
+     - major
+     - CLKD's delay chain has two stages of 0.6 um instead of four of 0.5 um, still 0.13 ns behind
+       the predecoders at slow and 0.14 ns at fast, and the SAEG driver grew so that SAEG rises
+       in 0.48 ns at slow. The read bench takes SAE's phase as a parameter.
+     - Row ``sense_window_early_sae``, the read bench at slow with SAE at 2.5 ns, and
+       ``make sae-phase`` for the datasheet.
+

@@ -24,10 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 WIDTH = sense.WIDTH
 
 RAIL = 0.26          # bitcell rails, carried across the column
-STRAP = 0.60         # VDD and VSS straps on Metal2, VDD on Metal4 over the sense amplifier
+STRAP = 0.60         # VDDA and VSS straps on Metal2
 PCH_WIDTH = 0.30     # PCH_N line on Metal3
 HALF_PAD = 0.145     # half a via landing
-HALF_STACK = 0.20    # half the Metal2 and Metal3 landings of a via stack, grown for M2.d and M3.d
 WIDE_SPACE = 0.24    # M2.e and M3.e
 TIE = 0.30
 MIM_SIZE = 3.6
@@ -46,26 +45,6 @@ def _centre(box):
 
 def _middle(box):
     return d.snap((box[1] + box[3]) / 2)
-
-
-def _blocked(cell, layers, box, space):
-    """Whether any polygon of the layers in a cell comes within space of a box."""
-    x0, y0, x1, y1 = box
-    for layer in layers:
-        number, kind = d.LAYERS[layer]
-        for polygon in cell.get_polygons(layer=number, datatype=kind):
-            (a, b), (c, e) = polygon.bounding_box()
-            if a < x1 + space and c > x0 - space and b < y1 + space and e > y0 - space:
-                return True
-    return False
-
-
-def _free_x(cell, layers, y, half, space, candidates):
-    """The first candidate x where a square of half-size half at height y clears the layers."""
-    for x in candidates:
-        if not _blocked(cell, layers, (x - half, y - half, x + half, y + half), space):
-            return x
-    raise ValueError(f"no free place at y = {y} on {', '.join(layers)}")
 
 
 def draw():
@@ -90,7 +69,7 @@ def draw():
     cell.add(gdstk.Reference(amplifier, (0, 0)))
     pins = sense.PINS
     inp = pins["INP"][0][1]
-    vdd_low = pins["VDD"][0][1]
+    vddp_rail = pins["VDD"][0][1]
     vss_high = max((box for metal, box in pins["VSS"]), key=lambda box: box[3])
     x_inp = _centre(inp)
 
@@ -184,19 +163,14 @@ def draw():
     for y in [y_vss_low] + vss_rails:
         rect("Via1", x_vss - 0.095, y - 0.095, x_vss + 0.095, y + 0.095)
 
-    # VDD strap: the precharge rail, every bitcell VDD rail, and on Metal4 the sense amplifier's rail
+    # VDDA strap: the precharge rail and every bitcell VDD rail
+    # The sense amplifier's rail below is VDDP and stays apart, so that the periphery header can gate it.
     y_vdd_band = _middle(vdd_rail)
-    y_vdd_low = _middle(vdd_low)
-    # try places from the right edge inward, where the sense amplifier leaves its VDD rail free
-    candidates = [d.snap(WIDTH - STRAP / 2 - 0.25 - 0.05 * step) for step in range(40)]
-    candidates = [x for x in candidates if x - STRAP / 2 > x_vss + STRAP / 2 + WIDE_SPACE]
-    x_vdd = _free_x(amplifier, ["Metal2", "Metal3"], y_vdd_low, HALF_STACK, WIDE_SPACE, candidates)
+    x_vdd = d.snap(WIDTH - STRAP / 2 - 0.50)
+    assert x_vdd - STRAP / 2 > x_vss + STRAP / 2 + WIDE_SPACE
     rect("Metal2", x_vdd - STRAP / 2, y_vdd_band - HALF_PAD, x_vdd + STRAP / 2, vdd_rails[-1] + HALF_PAD)
-    for y in vdd_rails:
+    for y in [y_vdd_band] + vdd_rails:
         rect("Via1", x_vdd - 0.095, y - 0.095, x_vdd + 0.095, y + 0.095)
-    d.via_stack(cell, x_vdd, y_vdd_band, "Metal1", "Metal4")
-    d.via_stack(cell, x_vdd, y_vdd_low, "Metal1", "Metal4")
-    rect("Metal4", x_vdd - STRAP / 2, y_vdd_low - STRAP / 2, x_vdd + STRAP / 2, y_vdd_band + STRAP / 2)
 
     # balance capacitor above the jog, its top plate brought down to a stack on RBL
     x_stack = d.snap((x_rbl + x_inp) / 2)
@@ -219,10 +193,11 @@ def draw():
     port("BL", "Metal2", rect("Metal2", x_cells + local["BL"][1][0], y_base, x_cells + local["BL"][1][2], y_top))
     port("BLB", "Metal2", rect("Metal2", x_cells + local["BLB"][1][0], y_base, x_cells + local["BLB"][1][2], y_top))
     port("PCH_N", "Metal3", pch, x=d.snap(WIDTH - 0.5))
-    for name, pin in (("SAEG", "SAEG"), ("VREFI", "INN"), ("Q", "Q")):
+    for name, pin in (("SAEG", "SAEG"), ("VREFI", "INN"), ("QB", "QB")):
         metal, box = pins[pin][0]
         port(name, metal, rect(metal, *box))
-    port("VDD", "Metal1", vdd_rail, x=x_vdd)
+    port("VDDA", "Metal1", vdd_rail, x=x_vdd)
+    port("VDDP", "Metal1", rect("Metal1", *vddp_rail), x=x_vdd)
     port("VSS", "Metal1", rect("Metal1", 0, vss_rails[0] - RAIL / 2, WIDTH, vss_rails[0] + RAIL / 2), x=x_vss)
 
     # mark the outline

@@ -13,7 +13,7 @@ else:
 import gdstk
 
 NAME = "weyrbl_sense"
-PORTS = ["INP", "INN", "SAEG", "Q", "VDD", "VSS"]
+PORTS = ["INP", "INN", "SAEG", "QB", "VDD", "VSS"]
 
 WIDTH = 9.0
 CENTRE = WIDTH / 2
@@ -61,7 +61,7 @@ X_MIDP_INNER = WIDTH - X_MIDN_INNER
 X_MIDN = WIDTH - X_MIDP
 
 X_INP = 2.94        # over a TAIL strip, leaving the centre line to SAEG
-X_Q = 7.16
+X_QB = 7.16
 # The VSS straps on both edges merge with a neighbour's. Their vias sit far enough in to clear the
 # neighbour's (V1.b), and the merged 0.63 um strap keeps 0.24 um (M2.e) from the SAEG track.
 X_STRAP = 0.21
@@ -77,7 +77,7 @@ PINS = {
     "INP": [("Metal2", _box(X_INP - WIRE, HEIGHT - 0.40, X_INP + WIRE, HEIGHT))],
     "INN": [("Metal3", _box(0, INN_BUS[0], WIDTH, INN_BUS[1]))],
     "SAEG": [("Metal3", _box(0, SAEG_BUS[0], WIDTH, SAEG_BUS[1]))],
-    "Q": [("Metal2", _box(X_Q - WIRE, 0, X_Q + WIRE, 0.40))],
+    "QB": [("Metal2", _box(X_QB - WIRE, 0, X_QB + WIRE, 0.40))],
     "VDD": [("Metal1", _box(0, VDD_RAIL[0], WIDTH, VDD_RAIL[1]))],
     "VSS": [("Metal1", _box(0, VSS_LOW[0], WIDTH, VSS_LOW[1])), ("Metal1", _box(0, VSS_HIGH[0], WIDTH, VSS_HIGH[1]))],
 }
@@ -188,7 +188,6 @@ def _rails(s):
 L_LOGIC = 0.13
 X_STACK = 3.11
 X_P1 = 3.84
-X_OUT = 6.50
 Y_C1 = 2.00          # SETB and RESETB gate contacts
 Y_C2 = 2.50          # QI and QBI gate contacts
 Y_C3 = 3.00          # QI crossing on Metal2
@@ -202,15 +201,14 @@ def _output_latch(s):
 
     # place the NAND stacks, SETB and RESETB on the bottom devices next to the shared VSS
     stack = d.nmos(cell, X_STACK, Y_N, 0.5, L_LOGIC, nf=4, contacts=[True, False, True, False, True], bare=0.60)
-    out_n = d.nmos(cell, X_OUT, Y_N, 0.5, L_LOGIC)
     p1 = d.pmos(cell, X_P1, Y_P1, 1.0, L_LOGIC, nf=2, implant=False, well=False)
-    out_p = d.pmos(cell, X_OUT, Y_P1, 1.0, L_LOGIC, implant=False, well=False)
     p2_set = d.pmos(cell, X_STACK, Y_P2, 0.5, L_LOGIC, implant=False, well=False)
     p2_reset = d.pmos(cell, WIDTH - X_STACK - p2_set.active[2] + p2_set.active[0], Y_P2, 0.5, L_LOGIC,
                       implant=False, well=False)
 
     # implant every PMOS of the latch
-    s.rect("pSD", X_STACK - d.PSD_PACTIV, Y_P1 - d.PSD_GATE, out_p.active[2] + d.PSD_PACTIV, Y_P2 + 0.5 + d.PSD_GATE)
+    right = max(p1.active[2], p2_reset.active[2])
+    s.rect("pSD", X_STACK - d.PSD_PACTIV, Y_P1 - d.PSD_GATE, right + d.PSD_PACTIV, Y_P2 + 0.5 + d.PSD_GATE)
 
     # extend the gates up to the PMOS that share them
     qbi_gate, setb_gate, resetb_gate, qi_gate = stack.gates
@@ -220,8 +218,6 @@ def _output_latch(s):
         s.rect("GatPoly", gate[0], gate[1], gate[2], top_p1)
     for gate in (qbi_gate, qi_gate):
         s.rect("GatPoly", gate[0], gate[1], gate[2], top_p2)
-    out_gate = out_n.gates[0]
-    s.rect("GatPoly", out_gate[0], out_gate[1], out_gate[2], top_p1)
 
     # take SETB and RESETB down from their Metal3 lines
     for gate, x_line in ((setb_gate, X_SETB), (resetb_gate, X_RESETB)):
@@ -259,25 +255,14 @@ def _output_latch(s):
     s.via1(x_qbi, Y_C4)
     s.hline("Metal2", x_qbi_contact, x_qbi, Y_C4)
 
-    # drive the output gate from QBI, its contact over the source side
-    vss_out, q_n = out_n.sd
-    _check(_centre(q_n), X_Q, "output drain")
-    vdd_out, q_p = out_p.sd
-    x_out_contact = _centre(vss_out)
-    s.rect("GatPoly", x_out_contact - 0.15, Y_C2 - 0.15, out_gate[2], Y_C2 + 0.15)
-    s.rect("Cont", x_out_contact - 0.08, Y_C2 - 0.08, x_out_contact + 0.08, Y_C2 + 0.08)
-    s.rect("Metal1", x_qbi - 0.08, Y_C2 - 0.08, x_out_contact + 0.13, Y_C2 + 0.08)
-
-    # join the output drains and take Q to the bottom edge
-    s.rect("Metal1", q_n[0], q_n[1], q_n[2], q_p[3])
-    y_q = _middle(q_n)
-    s.via1(X_Q, y_q)
-    s.rect("Metal2", X_Q - WIRE, 0, X_Q + WIRE, y_q + PAD)
+    # take QB to the bottom edge
+    s.rect("Metal1", x_qbi - 0.08, Y_C2 - 0.08, X_QB, Y_C2 + 0.08)
+    s.via1(X_QB, Y_C2)
+    s.rect("Metal2", X_QB - WIRE, 0, X_QB + WIRE, Y_C2 + PAD)
 
     # tie the sources to the rails
-    for strip in (vss_n, vss_out):
-        s.riser(strip, VSS_LOW[1])
-    for strip in (vdd_p1, vdd_out, p2_set.sd[1], p2_reset.sd[0]):
+    s.riser(vss_n, VSS_LOW[1])
+    for strip in (vdd_p1, p2_set.sd[1], p2_reset.sd[0]):
         s.riser(strip, VDD_RAIL[0])
 
 

@@ -154,23 +154,32 @@ def threshold_sigmas(devices, coefficients):
     return sigmas
 
 
-def sink_size(netlist_text):
-    """Parameters of the decoder's RWLB sink of row 5, as the netlist instances it."""
+# the decoder's nets as the bitcell deck names them, with the sink driven from RWL
+SINK_NETS = {"RWLB5": "rwlb", "SINK5": "rwl", "FOOT": "foot", "VDDA": "vdd", "ISO_N": "vdd", "VSS": "0"}
+SINK_DEVICES = ("xsink5_n", "xsink5_p", "xfooter")
+
+
+def sink_devices(netlist_text):
+    """The decoder's RWLB stage of row 5 and the footer that it shares, as lines of the bitcell deck."""
     match = re.search(r"^\.subckt weyrbl_decoder .*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise BlockRunError("model: no subcircuit weyrbl_decoder in the netlist")
+    found = {}
     for line in match.group(1).splitlines():
         fields = line.split()
-        if len(fields) >= 6 and fields[2].upper() == "RWLB5" and fields[5] == "weyrbl_inv":
-            parameters = [field for field in fields[6:] if "=" in field]
-            if not parameters:
-                raise BlockRunError("model: the decoder's sink of RWLB5 has no sizes")
-            return " ".join(parameters)
-    raise BlockRunError("model: no weyrbl_inv drives RWLB5 in the decoder")
+        if len(fields) >= 6 and fields[0].lower() in SINK_DEVICES:
+            nets = [SINK_NETS.get(net.upper()) for net in fields[1:5]]
+            if None in nets:
+                raise BlockRunError(f"model: the decoder's {fields[0]} sits on nets the bitcell deck lacks")
+            found[fields[0].lower()] = " ".join([f"{fields[0]}_model"] + nets + fields[5:])
+    missing = set(SINK_DEVICES) - set(found)
+    if missing:
+        raise BlockRunError(f"model: no {', '.join(sorted(missing))} in the decoder")
+    return "\n".join(found[name] for name in SINK_DEVICES)
 
 
 def bitcell_currents(folder, env, netlist_text):
-    run_deck(write_deck(DECKS / "bitcell_dc.sp", folder, env, [("SINK_SIZE", sink_size(netlist_text))]))
+    run_deck(write_deck(DECKS / "bitcell_dc.sp", folder, env, [("* SINK_DEVICES", sink_devices(netlist_text))]))
     tables = {}
     for stored in (0, 1):
         for selected in (0, 1):

@@ -320,7 +320,8 @@ def test_macro_read_lines():
 def test_macro_deck_from_read_bench():
     print("the macro's deck is the read bench written out, with signoff's netlist and the model's prints")
     cells = {"weyrbl_bitcell", "weyrbl_precharge", "weyrbl_sense", "weyrbl_inv", "weyrbl_nand2", "weyrbl_nand3",
-             "weyrbl_flop", "weyrbl_write_driver", "weyrbl_decoder", "weyrbl_control", "weyrbl_column"}
+             "weyrbl_flop", "weyrbl_write_driver", "weyrbl_decoder", "weyrbl_control", "weyrbl_power",
+             "weyrbl_retention", "weyrbl_monitor", "weyrbl_nor2", "weyrbl_isolation", "weyrbl_column"}
     text = block_runs.macro_deck(cells)
     lines = text.splitlines()
     assert lines[0] == block_runs.READ_DECK.read_text().splitlines()[0]
@@ -336,17 +337,20 @@ def test_macro_deck_from_read_bench():
         block_runs.macro_deck(cells - {"weyrbl_column"})
 
 
-def test_sink_size_from_decoder():
-    print("the word's RWLB sink takes the sizes of the decoder's own sink of row 5")
+def test_sink_devices_from_decoder():
+    print("the word's RWLB sink takes the decoder's own RWLB stage of row 5 and its footer")
     text = (CASES / "decoder_subcircuit.spice").read_text()
-    assert block_runs.sink_size(text) == "wn=8u wp=1.0u"
+    assert block_runs.sink_devices(text).splitlines() == [
+        "xsink5_n_model rwlb rwl foot 0 sg13_lv_nmos w=8u l=0.13u ng=1",
+        "xsink5_p_model rwlb rwl vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1",
+        "xfooter_model foot vdd 0 0 sg13_lv_nmos w=30u l=0.13u ng=3",
+    ]
     with pytest.raises(block_runs.BlockRunError):
-        block_runs.sink_size(text.replace("SINK5 RWLB5 VDD VSS weyrbl_inv wn=8u wp=1.0u", "SINK5 RWLB5 VDD VSS weyrbl_inv"))
+        block_runs.sink_devices(text.replace("xfooter FOOT", "xfoot FOOT"))
     with pytest.raises(block_runs.BlockRunError):
-        block_runs.sink_size(text.replace("RWLB5 VDD VSS weyrbl_inv wn=8u", "RWLB4 VDD VSS weyrbl_inv wn=8u")
-                             .replace("xsink4 SINK4 RWLB4", "xsink4 SINK4 RWLB3"))
+        block_runs.sink_devices(text.replace("xsink5_n RWLB5 SINK5 FOOT", "xsink5_n RWLB5 SINK5 OTHER"))
     with pytest.raises(block_runs.BlockRunError):
-        block_runs.sink_size(text.replace("weyrbl_decoder", "weyrbl_other"))
+        block_runs.sink_devices(text.replace("weyrbl_decoder", "weyrbl_other"))
 
 
 def edge_waveforms(folder, precharge_at=25.3e-9, columns=18):

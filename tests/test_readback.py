@@ -232,3 +232,33 @@ def test_garbled_expect(tmp_path):
 
 def test_no_supply(tmp_path):
     assert run_script(tmp_path, write_case(tmp_path), vdd=None).returncode != 0
+
+
+def add_hold(folder, edges):
+    """Append an ISO-like column that is high between the given edges."""
+    path = folder / "readback.txt"
+    lines = path.read_text().splitlines()
+    time = np.array([float(line.split()[0]) for line in lines[1:]])
+    hold = ramp(time * 1e9, edges, 0)
+    lines = [lines[0] + " v(xarr.iso)"] + [f"{line} {value:.8e}" for line, value in zip(lines[1:], hold)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("q_edges_ns, stray", [
+    ([21.0, 24.0], 0),
+    ([21.0, 30.0], 0),
+    ([21.0, 38.0], 1),
+    ([18.0, 21.0], 1),
+])
+def test_edges_while_held(tmp_path, q_edges_ns, stray):
+    print("Q edges from ISO's rise to the first SAEG after its fall are allowed, and no others")
+    expect = write_case(tmp_path, extra_edges={5: q_edges_ns})
+    add_hold(tmp_path, [20.0, 26.0])
+    values = figures(run_script(tmp_path, expect, extra=("--hold", "v(xarr.iso)")))
+    assert values["stray_edges"] == stray
+
+
+def test_hold_signal_missing(tmp_path):
+    print("a hold signal that the waveform lacks stops the script")
+    result = run_script(tmp_path, write_case(tmp_path), extra=("--hold", "v(xarr.iso)"))
+    assert result.returncode != 0

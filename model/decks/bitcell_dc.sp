@@ -8,7 +8,8 @@ vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vrow row_source 0 {selected*vdd}
 xrow_drive rwl row_source vbench 0 sg13g2_buf_4
-xsink_drive rwl rwlb vdd 0 weyrbl_inv SINK_SIZE
+* the decoder's RWLB stage of row 5 on its footer, driven from RWL
+* SINK_DEVICES
 
 * one word of sixteen cells on one RBL
 * The sixteen reads of a word all return through one sink, and its bounce cut the read current

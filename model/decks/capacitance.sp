@@ -10,12 +10,12 @@ vref vrefi 0 {vdd-0.25}
 xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd pch_n saeg vrefi q vdd 0 weyrbl_column
++ vdd vdd pch_n saeg vrefi qb vdd vdd 0 weyrbl_column
 vcolumn xdut.rbl 0 dc {vdd} ac 1
 
 * the blocks at the column's foot alone, on the schematic
 xprecharge foot pch_n vdd weyrbl_precharge
-xsense foot vrefi saeg qfoot vdd 0 weyrbl_sense
+xsense foot vrefi saeg qbfoot vdd 0 weyrbl_sense
 xbalance foot 0 cap_cmim w=3.6u l=3.6u
 vfoot foot 0 dc {vdd} ac 1
 

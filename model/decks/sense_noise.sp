@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vsaeg saeg 0 {vdd}
 vpositive inp 0 dc {vdd-0.25} ac 1
 vnegative inn 0 {vdd-0.25}
-xdut inp inn saeg q vdd 0 weyrbl_sense
+xdut inp inn saeg qb vdd 0 weyrbl_sense
 
 * hold the latch outputs at their precharge level, which freezes the integration phase
 * A clocked latch has no DC point of its own to run .noise at, so the figure is an estimate.

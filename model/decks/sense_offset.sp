@@ -20,10 +20,11 @@ vnegative negative_source 0 {vdd-0.25}
 xnegative_r negative_source inn 0 rppd w=1u l=296u
 xnegative_c inn 0 cap_cmim w=4.375u l=4.375u
 
-* stepped copy of the sense amplifier with a one-gate load
-xdut inp inn saeg q vdd 0 weyrbl_sense_stepped
+* stepped copy of the sense amplifier, QB through the isolation NOR into a one-gate load
+xdut inp inn saeg qb vdd 0 weyrbl_sense_stepped
+xisolation qb 0 q vdd 0 weyrbl_nor2
 xload qn q vbench 0 sg13g2_inv_1
-.ic v(xdut.qi)=0 v(xdut.qbi)={vdd}
+.ic v(xdut.qi)=0 v(qb)={vdd}
 
 .control
 set num_threads=1

@@ -4,6 +4,8 @@ weyrbl is a 256-bit register SRAM, 16 words by 16 bits, for the always-on domain
 
 Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a four-transistor read buffer: an RWL-gated access NMOS from the read bitline (RBL) to a middle node, a QB-gated NMOS from that node to the row's RWLB line, and a series PMOS pair, gated by RWL and QB, from VDD to the middle node. In hold, RWLB sits at VDD and the middle node is held near VDD whatever the cell stores, so the unselected cells load RBL alike for either data value and no static path exists. Each column compares its RBL with an internal reference VREFI in a StrongARM latch. The row's read pulse is timed in the control by two copies of the cell's read stack, so a bitline that reads 0 stops about half-way down at every corner instead of at VSS, and its restore costs half as much.
 
+For deep standby the macro has a retention mode. On RET it isolates its outputs, gates off the periphery's supply (VDDP) and leaves the cells on VDDA, which a diode-connected PMOS clamp then holds 0.14 to 0.44 V below VDD, where the clamp's current meets the array's leakage. Four canary cells, built from the bitcell's devices but skewed to fail first, record whether VDDA ever fell low enough to lose data, and RETOK reports it after the wake-up.
+
 ```
  CLK SAE RE WE A[3:0]            D[15:0]                      VREF
   |   |   |  |   |                  |                           |
@@ -15,10 +17,23 @@ Its bitcell is a 10T cell with a data-independent read port. A 6T core drives a 
     | AQ, RDEN | PCH_N, SAEG        |                           |
  +--v-------+  +--------------->+---v----------------------+    |
  | weyrbl_  | WL, RWL, RWLB x16 | weyrbl_column x16        |<---+
- | decoder  +------------------>| 16 x weyrbl_bitcell      |
- +----------+                   | weyrbl_precharge on RBL  |
-                                | weyrbl_sense and latch   +--> Q[15:0]
-                                +--------------------------+
+ | decoder  +------------------>| cells, precharge (VDDA)  |
+ +----------+                   | sense and latch (VDDP)   |
+                                +------------+-------------+
+  periphery above on VDDP                    | QB[15:0]
+                                +------------v-------------+
+ RET ---+   RETCLR   ISO        | weyrbl_isolation         |
+        |     |    +----------->| 16 x NOR2 on VDD         +--> Q[15:0]
+ +------v-----+----+--+         +--------------------------+
+ | weyrbl_retention   | GATE_P, GATE_A1, GATE_A2
+ | sequencer on VDD   +------------------------+
+ +------+-------------+                        |
+        | PRESET, SAMPLE            +----------v---------------+
+ +------v-------------+             | weyrbl_power             |
+ | weyrbl_monitor     +--> RETOK    | VDD -> VDDP header,      |
+ | canaries on VDDA,  |             | VDD -> VDDA headers,     |
+ | RETOK latch on VDD |             | clamp, decoupling        |
+ +--------------------+             +--------------------------+
 ```
 
 ## Results
@@ -68,9 +83,12 @@ The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays
 | WE | input | Write enable, captured at the rising edge of CLK. |
 | A[3:0] | input | Word address. |
 | D[15:0] | input | Write data. |
-| Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. |
+| Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. Q reads 0 from RET rising to the end of the wake-up, and is undefined after it until the first read. |
 | VREF | input | Read reference, 250 mV below VDD, from VDD - 300 mV to VDD - 150 mV at every corner. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor (see the datasheet for the source impedance). |
-| VDD, VSS | supply | 1.08 to 1.32 V. |
+| RET | input | High requests retention. It may change only while CLK, SAE, RE and WE are low, at least one cycle after the last access. An edge that arrives while a sequence runs waits for it to end. |
+| RETCLR | input | A high pulse sets RETOK, once the controller has written the data that it needs. Only while RET is low and no sequence runs. |
+| RETOK | output | High if no retention since the last RETCLR let a canary lose its state, so the stored data can be trusted. Each wake-up can only clear it. Undefined after power-up until the first RETCLR. |
+| VDD, VSS | supply | 1.08 to 1.32 V. VDD stays on in retention. |
 
 ## Timing
 
@@ -86,6 +104,30 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | CLK falls, precharge on | 10 ns | bench clock |
 
 A, D, RE and WE need at most 0.144 ns of setup (slow) and no hold time at any corner (-0.020 ns at fast), from `make setup-hold` on the schematic. The datasheet (`doc/datasheet.md`) gives every corner, the margin model, leakage against temperature and the BIST procedure.
+
+## Retention mode
+
+RET high starts the entry. The sequencer, a small asynchronous state machine on VDD with long-channel delay lines, raises ISO, which forces Q to 0 and clamps every row line and bitline to VSS, writes the canaries into their weak state with a PRESET pulse while VDDA is still at VDD, and then turns both headers off. VDDP then floats down, and VDDA settles where the clamp's current meets the array's leakage. RET low starts the wake-up: the periphery header turns on at once, the array header in two steps (a 6 um device, then the 60 um one), SAMPLE reads the canaries into the RETOK latch once VDDA is back at VDD, and ISO falls last. A RET edge that comes while a sequence runs is taken when it ends, and PRESET can only follow the last SAMPLE.
+
+| Step | typical | slow | fast | Run |
+|---|---|---|---|---|
+| RET rises to ISO high | 0.61 ns | 0.94 ns | 0.46 ns | `monitor` bench, schematic |
+| RET rises to the end of PRESET | 1.71 ns | 2.72 ns | 1.43 ns | `monitor` bench, schematic |
+| RET rises to both headers off | 4.76 ns | 7.42 ns | 4.09 ns | `monitor` bench, schematic |
+| RET falls to the periphery header on | 1.05 ns | 1.64 ns | 0.85 ns | `monitor` bench, schematic |
+| RET falls to the small and the main array header on | 2.66 ns, 11.2 ns | 4.17 ns, 17.8 ns | 2.26 ns, 9.3 ns | `monitor` bench, schematic |
+| RET falls to SAMPLE | 36.7 ns | 52.5 ns | 27.0 ns | `monitor` bench, schematic |
+| RET falls to ISO low, the end of the wake-up | 41.0 ns | 59.5 ns | 30.6 ns | `monitor` bench, schematic |
+
+Hold RET high for at least the entry's whole sequence and low for at least the wake-up's, 60 ns each at slow, and start the first access no earlier than 100 ns after RET falls. A shorter RET pulse is not lost: the sequencer finishes the sequence in progress and then follows RET. Q reads 0 from ISO's rise until ISO falls and is undefined after that until the first read, because the output latches lose their state with VDDP. RETOK holds its value through a retention and is cleared by the wake-up's SAMPLE if a canary lost its state, so read it after the wake-up. Pulse RETCLR for at least 5 ns, as the benches do, while RET is low and no sequence runs.
+
+| Figure | typical | fast, 1.32 V, 25 C | fast, 1.32 V, 105 C | Run |
+|---|---|---|---|---|
+| VDDA in retention, the clamp against the array | 0.937 V | 1.026 V | 0.908 V | `retention` and `retention_leakage` benches, DC balance |
+| Retention current per bit (plan's budget) | | 0.243 nA (0.2) | 3.70 nA (3.5) | `retention_leakage` bench |
+| Hold current per bit, RET low, for comparison | | 0.92 nA | 14.9 nA | `leakage` bench |
+
+The canaries trip at 0.18 V (sf) to 0.32 V (fs) of VDDA in nominal runs, above the bitcell's own data-retention voltage of 0.06 to 0.15 V with its bitlines at 0, and below the 0.6 V floor of the retention level. Their guard bands under mismatch are not yet set, and both retention current rows stay open (`signoff/pending`).
 
 ## Using the project
 
@@ -108,6 +150,8 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 | `make model-plots` | the margin model at the five corners, its plots and table | datasheet, Read margin against column height |
 | `make read-waveform` | the plot of the macro's read at slow from a model run (`MODEL_RUN`) | datasheet, Read margin against column height |
 | `make vref-range` | the read bench at the five corners with VREF from VDD - 450 mV to VDD - 100 mV in 50 mV steps, and the range over which the sense window holds 150 mV | `doc/vref_range.md`, datasheet, Driving VREF |
+| `make sae-phase` | the read bench at the five corners with SAE from 2.0 to 4.0 ns after CLK, and the earliest and latest phase at which the sense window holds 150 mV | `doc/sae_phase.md`, datasheet, Timing |
+| `make energy-blocks` | the energy bench with a meter in every supply branch of the array (control, decoder, write drivers and sense amplifiers on VDDP, cells, canaries and RWLB stages on VDDA, always-on blocks), configuration `benches/weyrbl_breakdown.toml` | datasheet, Read energy by block |
 | `make setup-hold` | the bisection of the input registers' setup and hold times | datasheet, Timing |
 | `make leakage-temp` | the leakage bench from -40 to 105 C at the five corners, its plot and table | datasheet, Hold leakage against temperature |
 

@@ -12,6 +12,8 @@ In a read cycle, RWL of the addressed row rises and its RWLB falls. A cell stori
 
 In a write cycle, WL of the addressed row rises and each write driver pulls BL or BLB low from its registered data bit. Both bitlines stay at VDD in every other cycle.
 
+The periphery (control, decoder, write drivers and each column's sense amplifier and output latch) runs from VDDP, which a 120 um PMOS header at L = 0.3 um takes from VDD and 16 accumulation-mode PMOS of 100 um2 decouple. The cells, the RBL precharge and the last stage of each RWLB driver run from VDDA, behind a 6 um and a 60 um header. Sixteen NOR2 gates on VDD drive Q from each column's latch node and ISO. In normal operation ISO is low and every header is on, and the read bench sees VDDP and VDDA drop by at most 31 mV at slow (`read`, extracted column). The Retention mode section of the README gives the entry and exit sequence.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -21,9 +23,12 @@ In a write cycle, WL of the addressed row rises and each write driver pulls BL o
 | RE, WE | input | Read and write enables, never both high |
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
-| Q[15:0] | output | Read data, held until the next read |
+| Q[15:0] | output | Read data, held until the next read, 0 while ISO is high in a retention, undefined after a wake-up until the first read |
 | VREF | input | Reference, VDD - 250 mV nominal, VDD - 300 mV to VDD - 150 mV from a stiff source (see Driving VREF) |
-| VDD, VSS | supply | 1.08 to 1.32 V |
+| RET | input | Retention request, changes only while CLK, SAE, RE and WE are low (see Retention mode) |
+| RETCLR | input | Sets RETOK, a pulse of at least 5 ns while RET is low and no sequence runs |
+| RETOK | output | High while no retention since the last RETCLR let a canary lose its state |
+| VDD, VSS | supply | 1.08 to 1.32 V, VDD on in retention |
 
 ## Timing
 

@@ -147,3 +147,39 @@ The specification aims CI at 30 minutes on 8 cores. Three attempts since the CI 
 
 What is left is set by the order in which signoff starts the rows. It starts them in the order of the limits file, the longest first, and the project's own rows after them, so the pattern bench at fast and 1.08 V, a 6-minute run, starts only once the 150 offset samples have started, about 27 minutes into the run, and ends after every other simulation. The macro's rows take about 213 CPU minutes of analysis, of which the read bench and the model's read of the macro, the same deck, take about 80, so 8 cores cannot bring the run much below 30 minutes without a cheaper whole-array read.
 
+
+## The read of 0 at slow had no margin on SAE's phase
+
+With SAE 0.5 ns before its nominal phase, at 2.5 ns after CLK, the landed macro (commit cb06b99) read with a sense window of 75 mV at slow (`signoff sim signoff/weyrbl.toml read --corner slow --at sae_phase=2.5n`, extracted column). At slow the delay chain put CLKD 1.09 ns after CLK while the predecoders had settled at 0.56 ns, RWL crossed VDD/2 at 1.82 ns, and SAEG took 1.03 ns from 10% to 90%. The chain now has two stages of 0.6 um instead of four of 0.5 um, which brings CLKD to 0.70 ns at slow and 0.39 ns at fast, 0.13 and 0.14 ns after the predecoders settle, and RWL to 1.43 ns at slow. The SAEG driver grew from a 0.6/0.6 um NAND and a 1.0/2.0 um inverter to 1.2/1.0 um and 1.0/4.0 um, which cuts its rise to 0.48 ns. In a single read of row 5 on the same netlists with the changed control, column 0's window at slow was 237 mV with SAE at its nominal phase and 226 mV with it 0.5 ns early.
+
+## The canaries trip well below the aimed level
+
+The canaries were aimed at a trip of 0.45 to 0.50 V of VDDA at every corner, between the bitcell's data-retention voltage and the 0.6 V floor of the retention level. The cut in `cells/weyrbl_monitor.sp`, the bitcell's devices with a 4 um long pull-up on the preset side (its n-well on VDD) and an off NMOS leaking from that node, trips at 0.27 V at typical, 0.26 V at slow, 0.31 V at fast, 0.18 V at sf and 0.32 V at fs (10 mV steps of VDDA, each held 1 ms, 20 ms at the cold corners, schematic). The bitcell's own retention voltage with its bitlines at 0 is 0.06 to 0.15 V at the same corners, so the canaries fail first, but with less room than aimed. The currents that decide the trip are leakage, which grows with temperature, so no sizing found held the trip level over the corners: long pull-ups reached 0.36 to 0.48 V at the warm corners but only 0.25 V at sf, and their channel charge pulled the preset node down while the headers restored VDDA, so such a canary flipped during a clean wake-up at typical. The trip level is therefore still open, together with the canaries' guard bands under mismatch.
+
+## Longer NMOS leak more in this kit
+
+The plan asks for every always-on device that holds an off state in retention to be at least 0.3 um long. For sg13_lv NMOS the kit's models give the opposite of the usual trend: 0.84 nA per um off current at L = 0.3 um against 0.17 nA per um at 0.13 um (fast, 1.32 V, 25 C), and 38 against 7.2 nA per um at 105 C. The rule is applied to the PMOS of the sequencer, the monitor, the isolation gates and the headers, and the NMOS stay at 0.13 um.
+
+## A wide single-finger device leaked too little
+
+A 120 um periphery header drawn as one finger leaked 6.2 nA at fast and 105 C in the kit's model, against 106 nA as twelve fingers of 10 um. The headers and footers are fingered so that their leakage follows the devices' width.
+
+## The bitline clamps fought the write drivers' pull-ups
+
+With ISO-gated NMOS holding BL and BLB at 0, the NAND pull-ups of the write drivers, which keep both bitlines high between writes, would drive against them from the start of entry until VDDP has collapsed, and again through the wake-up until ISO falls: 81 uA a bitline at typical, about 120 pJ over a 40 ns wake-up for 32 bitlines. A 1.2 um PMOS gated by ISO now sits in series with the pull-ups of each driver. It slows the restore of a bitline after a write from 0.52 to 0.77 ns at slow.
+
+## The whole array's DC solution in retention was not the retention state
+
+The retention level and current come from DC sweeps with VDDA forced. In the first such sweep the cells were set with `.nodeset`, and the operating point at fast and 105 C, reached only through gmin stepping, had every cell storing 1 whatever the nodesets gave, while the sequencer's RET latch sat at 0.61 V, between its states, with the periphery header on and 126 uA flowing. A transient started from that point crawled (under 20 ns in seven minutes). The DC benches now close switches for the DC analysis alone that hold each cell's Q at its data, each canary at its preset state, the RET latch at RET and the RETOK latch high (`benches/stimulus/retention_leakage.inc` and `retention_dc.inc`, typed out by `benches/make_stimulus.py`). Held so, the retention bench's balance at typical came to 0.937 V against 0.940 V without the holds, and the per-block figures of the retention current came out at the balance.
+
+## Retention current above both rows
+
+The plan budgets the retention current at 3.5 nA a bit at fast, 1.32 V and 105 C and at 0.2 nA at 25 C, split into the cells (2.7 and 0.13 nA), the RWLB stages (0.1 and 0.01 nA), the periphery through its header (0.5 and 0.04 nA) and the always-on blocks (0.2 and 0.02 nA). The retention leakage bench, at the DC balance of the clamp against the array with every cell at 0 and then at 1, gives (schematic blocks, extracted column):
+
+| Attempt | fast, 105 C | fast, 25 C |
+|---|---|---|
+| the first cut, 30 um RWLB footer, latches held by switches to their levels | 3.66 nA | 0.239 nA |
+| two 60 um footers in series | 3.66 nA | 0.239 nA |
+| the first cut, every latch held by a conductance to VSS on its 0 node | 3.70 nA | 0.243 nA |
+
+The second attempt cut nothing, because the sixteen sinks' own subthreshold slope sets their leakage once their common source has risen by about 0.1 V, so a weaker footer only lifts that node a little more. It was undone, since its gate drew four times the current of the single footer in normal operation. The third row is the same circuit as the first with holds that leave every cell as the circuit holds it; the first holds had left the cells at 1 drawing half the current of the cells at 0, which the circuit's symmetry does not allow. At 105 C the cells take 2.75 nA at a VDDA of 0.91 V, the RWLB sinks 0.22 nA, the periphery header 0.40 nA and the always-on blocks 0.27 nA. At 25 C the cells take 0.18 nA at 1.03 V, and 0.05 nA of it is the sense amplifiers' input pairs, whose gates sit at RBL, held at VDDA by the precharge, while their channels lie at the unpowered VDDP, so about 1 V across the oxide draws a tunnelling current. A longer periphery header or two in series leak the same for the same on-resistance (0.88 nA per um at L = 0.3 um and 0.56 nA per um at 0.5 um, fast and 105 C), so the header's share follows the read's supply drop, 31 mV at slow against 50 mV. Both rows stay open.
