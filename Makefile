@@ -5,7 +5,7 @@ CORNER ?= typical
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep vref-range sae-phase energy-blocks setup-hold leakage-temp model-plots read-waveform clean
+.PHONY: main test unit layout layout-png layout-rules signoff bench tables generated check-generated crossings vref-sweep vref-range sae-phase retention energy-blocks setup-hold leakage-temp model-plots read-waveform clean
 
 # checkerboard through the whole array at typical, with its phases shown from the run's log as they end
 MAIN_RUN := build/main
@@ -97,6 +97,10 @@ sae-phase: layout
 	mkdir -p $(dir $(SAE_PHASE_OUT))
 	$(SAE_PHASE_SIM) > $(SAE_PHASE_OUT).log 2>&1 || echo 'sae-phase: see $(SAE_PHASE_OUT).log, a phase missed the window or a run failed'
 	python3 benches/sae_phase.py $(SAE_PHASE_OUT)/spec/values.csv doc/sae_phase.md --corners $(SAE_PHASE_CORNERS) --phases $(SAE_PHASE_STEPS) --command '$(SAE_PHASE_SIM)' --commit "$(SAE_PHASE_COMMIT)"
+
+# rows 0, 5, 10 and 15 through 2 us of retention at typical, outside CI, about 30 CPU minutes
+retention: layout
+	signoff sim benches/weyrbl_retention.toml retention --corner typical --out build/retention
 
 # read energy by supply branch at typical, outside CI, since the meters slow the run about twentyfold
 energy-blocks: layout

@@ -103,7 +103,7 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
 | CLK falls, precharge on | 10 ns | bench clock |
 
-A, D, RE and WE need at most 0.144 ns of setup (slow) and no hold time at any corner (-0.020 ns at fast), from `make setup-hold` on the schematic. The datasheet (`doc/datasheet.md`) gives every corner, the margin model, leakage against temperature and the BIST procedure.
+A, D, RE and WE need at most 0.145 ns of setup (slow) and no hold time at any corner (-0.020 ns at fast), from `make setup-hold` on the schematic netlists of commit 7458612. The datasheet (`doc/datasheet.md`) gives every corner, the margin model, leakage against temperature and the BIST procedure.
 
 ## Retention mode
 

@@ -40,12 +40,12 @@ The periphery (control, decoder, write drivers and each column's sense amplifier
 | Read access, RWL at its driver to Q | 3.20 ns | 3.47 ns | 3.11 ns | 3.30 ns | 3.11 ns | `read`, extracted column |
 | RWL pulse at its driver, VDD/2 to VDD/2 | 0.73 ns | 1.21 ns | 0.50 ns | 1.02 ns | 0.56 ns | `model` bench's read of the macro |
 | RWL to the sense instant | 1.93 ns | 1.31 ns | 2.10 ns | 1.84 ns | 2.15 ns | `model` bench's read of the macro |
-| Setup of A, D, RE, WE before CLK | 0.088 ns | 0.144 ns | 0.059 ns | 0.102 ns | 0.074 ns | `make setup-hold`, schematic |
-| Hold of A, D, RE, WE after CLK | -0.027 ns | -0.047 ns | -0.020 ns | -0.042 ns | -0.020 ns | `make setup-hold`, schematic |
+| Setup of A, D, RE, WE before CLK | 0.089 ns | 0.145 ns | 0.059 ns | 0.103 ns | 0.076 ns | `make setup-hold` on 7458612, schematic |
+| Hold of A, D, RE, WE after CLK | -0.028 ns | -0.047 ns | -0.020 ns | -0.041 ns | -0.021 ns | `make setup-hold` on 7458612, schematic |
 
 Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run named in the README at the five corners. The row pulse ends before the sense instant at every corner, so a read of 0 is sampled from a bitline that has stopped falling. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
 
-Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the run before RWL was cut at SAEG, and were not run again. Since then the registers and their clock inverter are unchanged, CLK carries one more 0.3 um gate, and the row timer hangs on RDEN, after the registers. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
+Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the netlists of commit 7458612, with the retention mode in place and the shorter CLKD delay, and lie within 2 ps of the run before RWL was cut at SAEG. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
 

@@ -183,3 +183,11 @@ The plan budgets the retention current at 3.5 nA a bit at fast, 1.32 V and 105 C
 | the first cut, every latch held by a conductance to VSS on its 0 node | 3.70 nA | 0.243 nA |
 
 The second attempt cut nothing, because the sixteen sinks' own subthreshold slope sets their leakage once their common source has risen by about 0.1 V, so a weaker footer only lifts that node a little more. It was undone, since its gate drew four times the current of the single footer in normal operation. The third row is the same circuit as the first with holds that leave every cell as the circuit holds it; the first holds had left the cells at 1 drawing half the current of the cells at 0, which the circuit's symmetry does not allow. At 105 C the cells take 2.75 nA at a VDDA of 0.91 V, the RWLB sinks 0.22 nA, the periphery header 0.40 nA and the always-on blocks 0.27 nA. At 25 C the cells take 0.18 nA at 1.03 V, and 0.05 nA of it is the sense amplifiers' input pairs, whose gates sit at RBL, held at VDDA by the precharge, while their channels lie at the unpowered VDDP, so about 1 V across the oxide draws a tunnelling current. A longer periphery header or two in series leak the same for the same on-resistance (0.88 nA per um at L = 0.3 um and 0.56 nA per um at 0.5 um, fast and 105 C), so the header's share follows the read's supply drop, 31 mV at slow against 50 mV. Both rows stay open.
+
+## Zero-volt meters in the supply branches slowed the energy bench twentyfold
+
+With the headers in place the array's blocks no longer sit on supply pins of their own, so the energy bench's copy of the array first metered each branch of VDDP, VDDA and VDD with a zero-volt source inside the subcircuit. The bench then ran out of its 15 minutes at typical. Two nanoseconds of it took 211 timepoints and 380 s, against 49 timepoints and 4.7 s with the meters replaced by 1 mOhm resistors. The energy bench, which holds the read energy rows, now runs on the macro itself, and the breakdown by supply branch runs outside CI (`make energy-blocks`). The retention current bench keeps the meters, since its DC sweeps are not slowed by them.
+
+## The retention bench stopped at the clock source
+
+The retention bench stops CLK and SAE for the retention, so its harness takes them from PWL sources instead of pulses. At reltol 1e-3 its runs stopped on 'timestep too small' at the node between the 50 Ohm clock source and the clock buffer during the writes, at 86 ns with steps of up to 1 ns, and at 25 and 100 ns with steps of up to 500 ps. At reltol 1e-4 with steps of up to 500 ps the writes go through. The quiet 2 us of the retention then take about 4000 steps, which a larger bound did not cut: with steps of up to 2 ns and 5 ns the writes ran slower than at 500 ps.
