@@ -214,9 +214,9 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
        the cell's read stack, or once SAEG has risen, and the RWLB sink's gate stage shrank, for
        3.44 pJ at typical. With the retention mode a NOR2 of the column's latch node and ISO on VDD
        drives Q in place of the column's output inverter, so the Q path gains no stage.
-     - ``energy`` bench at typical with its breakdown by supply branch (control, decoder, write
-       drivers, sense amplifiers on VDDP, cells and RWLB stages on VDDA, always-on blocks and the
-       power block), in the datasheet.
+     - ``energy`` bench at typical, 3.42 pJ with the mode in place. The breakdown by supply branch
+       (``make energy-blocks``, outside CI) was not run to the end with the mode, so the datasheet's
+       breakdown is the one from before it.
    * - R19
      - The checkerboard took 45 to 54 CPU minutes at reltol 1e-4, about 263 accepted timepoints
        and 5.5 Newton iterations each a cycle, and set CI's wall time at 48 to 56 minutes, before

@@ -123,11 +123,11 @@ Hold RET high for at least the entry's whole sequence and low for at least the w
 
 | Figure | typical | fast, 1.32 V, 25 C | fast, 1.32 V, 105 C | Run |
 |---|---|---|---|---|
-| VDDA in retention, the clamp against the array | 0.937 V | 1.026 V | 0.908 V | `retention` and `retention_leakage` benches, DC balance |
+| VDDA in retention, the clamp against the array | 0.928 V | 1.026 V | 0.908 V | DC balance in the `retention` (typical) and `retention_leakage` (fast) benches |
 | Retention current per bit (plan's budget) | | 0.243 nA (0.2) | 3.70 nA (3.5) | `retention_leakage` bench |
-| Hold current per bit, RET low, for comparison | | 0.92 nA | 14.9 nA | `leakage` bench |
+| Hold current per bit, RET low, for comparison | | 1.08 nA | 15.4 nA | `leakage` bench |
 
-The canaries trip at 0.18 V (sf) to 0.32 V (fs) of VDDA in nominal runs, above the bitcell's own data-retention voltage of 0.06 to 0.15 V with its bitlines at 0, and below the 0.6 V floor of the retention level. Their guard bands under mismatch are not yet set, and both retention current rows stay open (`signoff/pending`).
+The canaries trip at 0.18 V (sf) to 0.32 V (fs) of VDDA in nominal runs, above the bitcell's own data-retention voltage of 0.06 to 0.15 V with its bitlines at 0, and below the 0.6 V floor of the retention level. Their guard bands under mismatch are not yet set, and both retention current rows stay open (`signoff/pending`). The whole-array retention bench (`make retention`: rows written, 2 us in retention, wake-up and read-back) runs outside CI and has not yet reached its read-back, so its rows are open too. The `monitor` bench shows the sequencer and monitor alone through a lossy and a clean retention at typical.
 
 ## Using the project
 

@@ -45,6 +45,8 @@ The periphery (control, decoder, write drivers and each column's sense amplifier
 
 Clock to Q and read access are the worst over the sixteen bits and the eight reads of the `read` bench (rows 5 and 15, each level, both unselected patterns), from the CI run named in the README at the five corners. The row pulse ends before the sense instant at every corner, so a read of 0 is sampled from a bitline that has stopped falling. Q is valid in the read cycle, so a controller samples it at the next rising edge of CLK, 14.7 ns after the worst clock to Q. Q does not change before SAE rises.
 
+SAE may come 0.5 ns before its nominal phase. At slow, where the read of 0 sets the window, the read bench gives 192 mV with SAE at 2.5 ns after CLK and 213 mV at 3.0 ns (`signoff sim signoff/weyrbl.toml read --corner slow --at sae_phase=2.5n,3n` on the netlists of commit 7458612, extracted column), and the project's row holds the window at 150 mV with SAE at 2.5 ns. Before the CLKD delay was shortened the same bench gave 75 mV at 2.5 ns. `make sae-phase` sweeps the phase from 2.0 to 4.0 ns at the five corners into `doc/sae_phase.md`; it takes about 200 CPU minutes and was not run on these netlists, so the earliest and latest phase at every corner are not yet given.
+
 Setup and hold are taken between the 50% points of the data and of CLK at the pins, with each input driven by an sg13g2_buf_1 through 50 Ohm and the control, decoder and sixteen write drivers in place (`benches/setup_hold.sp`, column loads as wire-load stubs). A register passes when its output is within a fifth of the rail 8 ns after the edge. The bench bisects each case in twelve halvings after two bracketing runs, for A0 to A3 and D0 to D3 and both data edges, and the table gives the worst. RE and WE share the address registers' design and clock. The setup and hold figures come from the netlists of commit 7458612, with the retention mode in place and the shorter CLKD delay, and lie within 2 ps of the run before RWL was cut at SAEG. A negative hold time means that the data may change before CLK rises. The plan's budget for the hold time at fast is 0.1 ns, and the BIST's flow times its outputs against a setup of 1.0 ns and a hold of 0.1 ns, which cover every corner here.
 
 ## Margins and power
@@ -67,7 +69,9 @@ The offset bench puts the sense amplifier on one RBL with its sixteen cells and 
 
 ### Read energy by block
 
-The energy bench reads an all-1 word and then an all-0 word, and integrates each block's supply current over each 20 ns cycle. Each block of the array sits on a VDD source of its own in a copy of the array that `cells/make_netlists.py` types out from the same code as the macro's netlist, so the blocks add up to the macro's read. The row counts VDD alone, and the VREF network, which draws from the VREF source, is shown apart. Figures in pJ at typical from the CI run named in the README (extracted column, the other blocks on their schematics).
+The energy bench reads an all-1 word and then an all-0 word and integrates VDD's current over each 20 ns cycle. With the retention mode in place the read of 0 sets the figure, 3.42 pJ at typical (`signoff sim signoff/weyrbl.toml energy --corner typical` on the netlists of commit 7458612, extracted column), against the specification's 4 pJ, the plan's 3.8 pJ for the macro with the mode and the project's row of 3.5 pJ. The mode thus added nothing measurable: the NOR2 that drives Q replaced the column's output inverter, the shorter CLKD chain and the larger SAEG driver roughly cancel, and the read of 1 came to 3.16 pJ.
+
+The breakdown by supply branch now needs a meter in each branch of VDDP, VDDA and VDD inside the array, since the blocks no longer sit on supply pins of their own. `make energy-blocks` runs that copy of the array outside CI (it takes about twenty times as long as the plain array), and it was not run to the end on these netlists. The breakdown below comes from the CI run of commit 7764c44, before the mode, when each block of the array sat on a VDD source of its own (extracted column, the other blocks on their schematics), in pJ at typical.
 
 | Block | Read of 1 | Read of 0 |
 |---|---|---|
@@ -78,7 +82,7 @@ The energy bench reads an all-1 word and then an all-0 word, and integrates each
 | Total from VDD | 3.18 | 3.44 |
 | VREF network, from VREF | 0.0000 | 0.0002 |
 
-The read of 0 sets the figure, 3.44 pJ against the specification's 4 pJ and the project's budget of 3.5 pJ. Before the row pulse was timed, a read-0 bitline at typical reached about 45 mV before SAEG, and restoring it took the read of 0 to 3.72 pJ. The timer now ends the row once the bitline has fallen about half-way, which saves about 0.33 pJ in the columns, while its capacitor, stacks and detector take about 0.07 pJ more in the control. A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers, and the write-enable bus does not switch in a read.
+Before the row pulse was timed, a read-0 bitline at typical reached about 45 mV before SAEG, and restoring it took the read of 0 to 3.72 pJ. The timer ends the row once the bitline has fallen about half-way, which saves about 0.33 pJ in the columns, while its capacitor, stacks and detector take about 0.07 pJ more in the control. A finer split of the read of 0, made on the circuit before RWL was cut at SAEG (3.92 pJ), put 1.48 pJ in the sense amplifiers with their outputs, 0.32 pJ in the SAEG driver and 0.19 pJ in the RWL drivers, and the write-enable bus does not switch in a read.
 
 ## Read margin against column height
 
