@@ -38,7 +38,7 @@ For deep standby the macro has a retention mode. On RET it isolates its outputs,
 
 ## Results
 
-The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit 7764c44 with an empty HOME. Both configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 2073 s of wall time on 8 cores. Every row of the specification is met, and so are the project's own rows, among them the read energy budget of 3.5 pJ (3.44 pJ), which the timed row pulse reached.
+The table below comes from the CI run of commit 7764c44, before the retention mode was added; the mode's figures come from the single-bench runs named in the Retention mode section, on the netlists of commit 7458612, which carry the mode. The table is the `spec/table.md` that `signoff run signoff/weyrbl.toml` wrote in the run of `.ci/run` on a fresh clone of commit 7764c44 with an empty HOME. Both configurations ended SIGNOFF PASS, every planted fault was caught, and the run took 2073 s of wall time on 8 cores. Every row of the specification is met, and so are the project's own rows, among them the read energy budget of 3.5 pJ (3.44 pJ), which the timed row pulse reached.
 
 signoff's kind "models" prints "met on the schematic" for every simulated figure, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. The hold SNM and offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, the model rows from `model/margin.py` on block runs and the macro's own read at each corner, and the layout rule row from `layout/rules.py` on the column's GDS.
 
@@ -97,7 +97,7 @@ A cycle is one read, one write or nothing, and the benches run it at 50 MHz. Dri
 | Event | Time after CLK rises | Run |
 |---|---|---|
 | SAE rises | 3.0 ns | bench clock |
-| RWL rises at its driver | about 1.1 ns, 1.8 ns at slow | read, extracted column |
+| RWL rises at its driver | 1.43 ns at slow, 0.73 ns at fast | a read of row 5 with the two-stage CLKD chain, before the mode's blocks were added, extracted column |
 | RWL falls at the end of its timed pulse | 0.73 ns after it rises, 1.21 ns at slow | model bench's read of the macro, extracted column |
 | Q valid | 4.34 ns, 5.29 ns at slow (read access from RWL 3.20 ns, 3.47 ns at slow) | read, extracted column |
 | SAE falls, before CLK falls | 9.1 ns | bench clock |
