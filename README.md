@@ -69,6 +69,23 @@ signoff's kind "models" prints "met on the schematic" for every simulated figure
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities (model) | at most 10 | 5.4615 | mV | fast | 4.4981 | 5.4615 | met on the schematic |
 | LU.b and wide-metal spacing, measured by the project's own script on the column GDS, violations | at most 0 | 0 |  | typical | 0 | 0 | met |
 
+With the retention mode in place, these rows were run one bench at a time on the netlists of commit 7458612 (`signoff sim signoff/weyrbl.toml BENCH --corner ...`), with the column extracted and the other blocks on their schematics:
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Sense window, worst of the eight reads | at least 150 mV | 257 mV | typical |
+| Sense window | at least 150 mV | 213 mV | slow |
+| Sense window with SAE at 2.5 ns, 0.5 ns early (project row) | at least 150 mV | 192 mV (75 mV before the CLKD chain was shortened) | slow |
+| Drop of VDDP and VDDA during the reads (project row) | at most 50 mV | 31 mV | slow |
+| Read access, RWL to Q | at most 6 ns (4 ns stretch) | 3.27 ns at typical, 3.57 ns at slow | typical, slow |
+| Pattern read-back, bit errors | 0 | 0 | slow, and slow at 1.08 V |
+| Read energy per word | at most 4 pJ (3.5 pJ project row) | 3.42 pJ | typical |
+| Hold leakage per bit | at most 1.5 nA (20 nA stretch) | 1.08 nA at 25 C, 15.4 nA at 105 C | fast |
+| Model agreement with the macro's read | at most 20 mV | 11.8 mV | typical |
+| RETOK after a lossy retention and RET low for 30 ns or 3 ns (project row) | 0 | 0 | typical, `monitor` |
+| RETOK after RETCLR and a clean retention (project row) | 1 | 1 | typical, `monitor` |
+| Retention current per bit (project rows, open) | at most 0.2 nA and 3.5 nA | 0.243 nA and 3.70 nA | fast at 25 C and 105 C |
+
 The planted faults were caught in the same run: `bitcell_pullup_gate` by the hold SNM row, `sense_pair_width` by the model's offset row, `bist_march_order` by the BIST bench and `column_precharge_via` by the column's LVS. The column's own configuration (DRC, LVS and the extracted column read at fast and 105 C, bitline shift 0.014 mV) ran beside the macro's.
 
 The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays estimated is outside the column: 2 fF on each row line and 3 fF on SAEG and PCH_N for the stubs from the decoder and the control to the first column, 5 fF on VREFI from its resistor, 12 fF on CLK and WEN to the write drivers, and the wiring inside the control, decoder and write drivers, which carry junction areas but no wire loads. The offset bench keeps its 6 fF estimate on RBL.
