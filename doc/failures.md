@@ -191,3 +191,7 @@ With the headers in place the array's blocks no longer sit on supply pins of the
 ## The retention bench stopped at the clock source
 
 The retention bench stops CLK and SAE for the retention, so its harness takes them from PWL sources instead of pulses. At reltol 1e-3 its runs stopped on 'timestep too small' at the node between the 50 Ohm clock source and the clock buffer during the writes, at 86 ns with steps of up to 1 ns, and at 25 and 100 ns with steps of up to 500 ps. At reltol 1e-4 with steps of up to 500 ps the writes go through. The quiet 2 us of the retention then take about 4000 steps, which a larger bound did not cut: with steps of up to 2 ns and 5 ns the writes ran slower than at 500 ps. Two runs at typical, on a machine shared with other simulations, wrote the rows, found VDDA's balance at 0.928 V and entered the retention, then ran out of their 40 minutes inside the 2 us, which a third run crossed at about 0.45 s of analysis a nanosecond. The bench therefore runs outside CI (`make retention`), and its rows stay open until a run reaches the read-back.
+
+## CI with the retention mode has no clean timing yet
+
+The first `.ci/run` with the mode in place (commit 7458612) was stopped after 20 minutes to take the whole-array retention bench out of CI, but its macro configuration's signoff run went on in the background, and the second run (commit e4d9be0) shared the machine with it for its first 28 minutes. In that second run the checkerboard ran to its end with its phases printed and took 2073 s of analysis, and the read bench took over 23 minutes of analysis per corner with 13 simulations on 8 cores, against about 8 minutes in the run of 7764c44. It had not finished 45 minutes in, so CI's time with the mode, its bench CPU times and the verdict of both configurations are still to be measured on a machine to itself.
