@@ -241,7 +241,7 @@ if __name__ == "__main__":
     # retention: the written rows start from the inverse of their word, the rest a checkerboard
     ops = retention()
     write("retention", ops, retention_clock(ops))
-    start = {row: ~value & MASK for kind, *rest in ops if kind == "write" for row, value in [rest]}
-    stored = {row: value for kind, *rest in ops if kind == "write" for row, value in [rest[:2]]}
+    stored = {op[1]: op[2] for op in ops if op[0] == "write"}
+    start = {row: ~value & MASK for row, value in stored.items()}
     initial("retention", lambda row, bit: str((start[row] >> bit) & 1) if row in start else str((row + bit) % 2), "0")
     dc_hold("retention_dc", lambda row, bit: "0" if ((stored[row] >> bit) & 1 if row in stored else (row + bit) % 2) else "1")
