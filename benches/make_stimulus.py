@@ -142,8 +142,14 @@ def write(name, ops, extra=()):
 
 
 def held(q, qb, level):
-    """One .ic line that sets a node pair to a level and its complement."""
-    return f".ic v({q})={{({level})*vdd}} v({qb})={{(1-({level}))*vdd}}"
+    """One .ic line that sets a latch's node q to a level; its own inverter sets qb to the complement.
+
+    qb is named but left free: in the transient's operating point each .ic node costs ngspice a pass
+    over every node of the matrix at each Newton iteration, and setting both nodes of all 256 cells
+    made that operating point take about 60% of a whole-array read run (doc/simulator_settings.md).
+    """
+    del qb
+    return f".ic v({q})={{({level})*vdd}}"
 
 
 def write_initial(name, lines):

@@ -10,6 +10,12 @@
 * 260 Ohm a square and 35 Ohm at each head of a 1 um wide rppd.
 xdivider_top vdd vref 0 rppd w=1u l={(reference_ohms*vdd/(vdd - 0.25) - 70)/258.5*1e-6}
 xdivider_bottom vref 0 0 rppd w=1u l={(reference_ohms*vdd/0.25 - 70)/258.5*1e-6}
+* 20 fF of pin and trace on VREF, as on the clock pin. With only the rppd heads' attofarads on it,
+* the node between the divider and the macro's own rppd made the transient's first steps take
+* about 25 Newton iterations each: the first 0.2 ns took 60 s, and whole runs 25 to 40 minutes.
+* Behind the macro's rppd, VREFI carries its 0.5 pF MIM, so the pin's 20 fF moves its kickback by
+* little.
+xvref_pin vref 0 cparasitic c=20f
 
 * read row 3 (all 0), row 12 (all 1) and row 3 back to back from the second clock edge on
 vnext_re next_re 0 {vdd}
