@@ -98,7 +98,7 @@ sae-phase: layout
 	$(SAE_PHASE_SIM) > $(SAE_PHASE_OUT).log 2>&1 || echo 'sae-phase: see $(SAE_PHASE_OUT).log, a phase missed the window or a run failed'
 	python3 benches/sae_phase.py $(SAE_PHASE_OUT)/spec/values.csv doc/sae_phase.md --corners $(SAE_PHASE_CORNERS) --phases $(SAE_PHASE_STEPS) --command '$(SAE_PHASE_SIM)' --commit "$(SAE_PHASE_COMMIT)"
 
-# rows 0, 5, 10 and 15 through 2 us of retention at typical, outside CI, more than 40 minutes
+# rows 0, 5, 10 and 15 through 2 us of retention at typical, outside CI, about 46 minutes
 retention: layout
 	signoff sim benches/weyrbl_retention.toml retention --corner typical --out build/retention
 
@@ -131,6 +131,7 @@ read-waveform:
 tables:
 	python3 design/gmid.py
 	python3 design/delay.py
+	python3 design/header_length.py
 
 # netlists and stimulus typed out by scripts
 generated:

@@ -23,15 +23,16 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock and sense phase through kit buffers
+* clock from a 50 Ohm source with 100 ps edges, SAE through a kit buffer
 * With clock_on at 0 both stay low and their period stretches to 1 s, so a hold run has no edges to step through.
-* The sources reach the buffers through 50 Ohm, since an ideal source on the gates of the clock
-* buffer stopped runs on 'timestep too small' at its inner node.
+* CLK takes the source straight, with 20 fF of pin and trace. The kit's sg13g2_buf_8 that drove it
+* before stopped the checkerboard at typical (586 ns) and the pattern bench at sf (185 ns) on
+* 'timestep too small' at its input, 0.5 to 1.2 ns after a rising edge, and failed the read's
+* operating point at slow at its inner node. CLK sits 1 Ohm behind the source's node, as in the runs
+* that checked this drive.
 vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})
 rclock clock_drive clock_source 50
-xclock clk clock_source vbench 0 sg13g2_buf_8
-* 20 fF of pin and trace on the clock buffer's input. With its gate alone behind 50 Ohm, the node
-* stopped the pattern bench at slow on 'timestep too small' once the row pulse was timed.
+rclock_pin clock_source clk 1
 xclock_pin clock_source 0 cparasitic c=20f
 * SAE rises sae_phase after CLK and falls 1 ns before it
 .param sae_phase=3n

@@ -6,6 +6,8 @@ Two scripts simulate the kit's sg13_lv devices with ngspice and write the tables
 
 `delay.py` drives an inverter, a NAND2 and a NAND3 from a 50 ps ramp into lumped loads of 2 to 50 fF. The gates are the project's own, all at L = 0.13 um, with unit widths of 0.15 um NMOS and 0.30 um PMOS for the inverter, 0.30 um for both in the NAND2, and 0.45 um NMOS and 0.30 um PMOS in the NAND3. Each is simulated at 1, 2, 4 and 8 times these widths. The switching input of a NAND is the one next to VSS, which is the slowest. Delays are taken between the 50 % crossings of input and output.
 
+`header_length.py` takes a 10 um sg13_lv PMOS at lengths of 0.13 to 0.8 um and prints its off current at fast, 1.32 V and 105 C with the drain at 0.2 V (the periphery header in retention, VDDP collapsed) beside its on current at slow, 1.08 V and 105 C with 50 mV across it (the header in a read). Their ratio is what a header of a given strength leaks. It peaks at about 8,600 between 0.3 and 0.4 um and falls to 3,000 at 0.13 um and 7,700 at 0.8 um, so a longer header than the drawn 0.3 um would leak no less at the same drop. It writes `build/design/header_length/header_length.csv`.
+
 ## Running the scripts
 
 You need ngspice on the PATH and `PDK_ROOT` set to the folder that contains `ihp-sg13g2`. From the top of the repository, run:
@@ -13,6 +15,7 @@ You need ngspice on the PATH and `PDK_ROOT` set to the folder that contains `ihp
 ```
 python3 design/gmid.py
 python3 design/delay.py
+python3 design/header_length.py
 ```
 
 `make tables` runs both. Each script writes its own `.spiceinit` from `$PDK_ROOT` into every run folder, runs two ngspice processes at a time on one thread each, and prints every run as it starts and ends. A script stops with a message and a non-zero exit if the kit is missing, ngspice fails, its log holds an error, or a sweep or measure is missing. On an 8-core machine `gmid.py` takes about 4 s and `delay.py` about 27 s.

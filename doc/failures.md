@@ -182,7 +182,7 @@ The plan budgets the retention current at 3.5 nA a bit at fast, 1.32 V and 105 C
 | two 60 um footers in series | 3.66 nA | 0.239 nA |
 | the first cut, every latch held by a conductance to VSS on its 0 node | 3.70 nA | 0.243 nA |
 
-The second attempt cut nothing, because the sixteen sinks' own subthreshold slope sets their leakage once their common source has risen by about 0.1 V, so a weaker footer only lifts that node a little more. It was undone, since its gate drew four times the current of the single footer in normal operation. The third row is the same circuit as the first with holds that leave every cell as the circuit holds it; the first holds had left the cells at 1 drawing half the current of the cells at 0, which the circuit's symmetry does not allow. At 105 C the cells take 2.75 nA at a VDDA of 0.91 V, the RWLB sinks 0.22 nA, the periphery header 0.40 nA and the always-on blocks 0.27 nA. At 25 C the cells take 0.18 nA at 1.03 V, and 0.05 nA of it is the sense amplifiers' input pairs, whose gates sit at RBL, held at VDDA by the precharge, while their channels lie at the unpowered VDDP, so about 1 V across the oxide draws a tunnelling current. A longer periphery header or two in series leak the same for the same on-resistance (0.88 nA per um at L = 0.3 um and 0.56 nA per um at 0.5 um, fast and 105 C), so the header's share follows the read's supply drop, 31 mV at slow against 50 mV. Both rows stay open.
+The second attempt cut nothing, because the sixteen sinks' own subthreshold slope sets their leakage once their common source has risen by about 0.1 V, so a weaker footer only lifts that node a little more. It was undone, since its gate drew four times the current of the single footer in normal operation. The third row is the same circuit as the first with holds that leave every cell as the circuit holds it; the first holds had left the cells at 1 drawing half the current of the cells at 0, which the circuit's symmetry does not allow. At 105 C the cells take 2.75 nA at a VDDA of 0.91 V, the RWLB sinks 0.22 nA, the periphery header 0.40 nA and the always-on blocks 0.27 nA. At 25 C the cells take 0.18 nA at 1.03 V, and 0.05 nA of it is the sense amplifiers' input pairs, whose gates sit at RBL, held at VDDA by the precharge, while their channels lie at the unpowered VDDP, so about 1 V across the oxide draws a tunnelling current. A longer periphery header or two in series leak the same for the same on-resistance (0.88 nA per um at L = 0.3 um and 0.56 nA per um at 0.5 um, fast and 105 C), so the header's share follows the read's supply drop, 31 mV at slow against 50 mV. `design/header_length.py` gives the ratio of a PMOS's on current at slow and 105 C to its off current at fast and 105 C: about 8,600 at 0.3 and 0.4 um, 8,400 at 0.5 um and 7,700 at 0.8 um, so no length buys the header's share down at the same drop. Both rows stay open.
 
 ## Zero-volt meters in the supply branches slowed the energy bench twentyfold
 
@@ -195,3 +195,22 @@ The retention bench stops CLK and SAE for the retention, so its harness takes th
 ## CI with the retention mode has no clean timing yet
 
 The first `.ci/run` with the mode in place (commit 7458612) was stopped after 20 minutes to take the whole-array retention bench out of CI, but its macro configuration's signoff run went on in the background, and the second run (commit e4d9be0) shared the machine with it for its first 28 minutes. In that second run the checkerboard ran to its end with its phases printed and took 2073 s of analysis, and the read bench took over 23 minutes of analysis per corner with 13 simulations on 8 cores, against about 8 minutes in the run of 7764c44. It had not finished 45 minutes in, so CI's time with the mode, its bench CPU times and the verdict of both configurations are still to be measured on a machine to itself.
+
+## CI of 929d96d failed after 6223 s
+
+The project's CI run of commit 929d96d ended SIGNOFF FAIL after 6223 s of wall time and 523.6 CPU minutes of analysis, against 2073 s and 213 minutes for commit 7764c44 before the mode. Its time table shows the causes: the VREF bench gave analysis time for two of its five runs, 25 minutes each, and the other three ran out of their 40 minutes; the model bench's run at typical took 27.5 of its 30 minutes; and the read bench took 24 minutes a corner. Two things were found in runs of the benches' own decks afterwards (doc/simulator_settings.md):
+
+- The node between the VREF bench's rppd divider and the macro's own rppd had no capacitance but the resistors' heads, and the transient's first steps took about 25 Newton iterations each. The bench's run at typical, 5.4 minutes on the netlists of commit cb06b99 before the mode, took over 30. The node and the macro's VREF network are the same in both; why the mode's netlists made the run's start this hard was not found. The node now carries 20 fF of pin and trace, which brought the first 0.2 ns from 60 s to 1.5 s.
+- Each whole-array run that starts from `.ic` spent about 60% of its analysis on the transient's operating point, whose cost grows with the number of `.ic` nodes. The stimulus now sets only each latch's stored node, which cuts that operating point from 169 s to 110 s at typical.
+
+This machine also ran the same read deck of commit cb06b99, before the mode, at 258 s a run where the CI run of 7764c44 took about 125 s, so the benches' minutes from earlier runs do not carry over from one machine to the next. The model bench's bound is now 50 minutes.
+
+## The bench's clock buffer stopped runs, and the local CI of c523191 failed
+
+A `.ci/run` of commit c523191 on a fresh clone with an empty HOME ended SIGNOFF FAIL after about 98 minutes (the whole-array retention bench ran beside it for all of that time). Besides the two open retention current rows, its spec check held these errors:
+
+- the checkerboard at typical stopped on 'timestep too small' at `clock_source`, the input of the bench's sg13g2_buf_8 that drove CLK, at 586.17 ns; the deck resumed after it and printed every phase, but ngspice's error voids the run;
+- the pattern bench at sf stopped the same way at 185.45 ns;
+- the read bench at slow, in its plain and early-SAE runs and in the model's macro read, failed the transient's operating point: dynamic and true gmin stepping and source stepping all failed, with trouble at the buffer's inner node `xclock.net1`.
+
+The checkerboard and pattern decks and their netlists were the same as in commit e4d9be0, so the first two errors were most likely in the project's CI run of 929d96d as well. Both failures fall 0.5 to 1.2 ns after a rising clock edge. The third came with the stimulus that sets only each latch's stored node: with `.ic` on both nodes the same operating point converged (365 s), with the buffer in place and `.ic` on the stored node it did not, and with the buffer gone it converged in less time (207 s for the operating point and 3 ns). The pattern deck at sf run by ngspice alone stopped at the same 185.451 ns, so the runs are repeatable. With 100 fF on the buffer's input the pattern deck ran through 200 ns, but the read's operating point still failed. With the buffer taken out and CLK driven from the 50 Ohm source with its 20 fF, the pattern deck ran through 200 ns and the read's operating point converged. The harness now drives CLK that way. The macro's own clock input stage, not the bench's buffer, shapes every edge inside the macro, and the read bench measures access from RWL.

@@ -63,3 +63,31 @@ Each trial of the offset bench's bisection is a 3.6 ns transient whose step was 
 ## The timed row pulse at reltol 1e-3
 
 The row pulse ends through about eight gates after its timer, and reltol 1e-3 places that edge a few tens of picoseconds off, as it does the read access. Row 5's read of 0 at typical, from the read bench's own deck of the CI run of d8cc957 with run 1 alone, gave a pulse of 0.723 ns and RBL 0.6555 V at the sense instant, against 0.696 ns and 0.6649 V at reltol 1e-4 and 0.695 ns and 0.6657 V with steps of up to 20 ps at reltol 1e-3. The same read in a run made before the clock source gained its 20 fF gave 0.6403 V. A bitline of a read of 0 therefore carries about 10 to 25 mV of numerical error at the sense instant, which the model's agreement row sees: 2.3 mV at typical in the first run and 14.9 mV in the CI run of d8cc957, with the model unchanged. The whole `model` bench at typical with the configuration's reltol at 1e-4 gave 9.96 mV, a window of a 0 of 292 mV in the model against 283 mV in the macro, so the model's own error at typical is about 10 mV and the rest of the CI figure is the macro's numerical error. The configuration keeps reltol 1e-3, which leaves the agreement row 5 mV of room at typical.
+
+## The transient's operating point and .ic
+
+The runs below are the read bench's own deck at typical (the CI run's `run.sp` with its first run alone, stored 0 and unselected 0), on the netlists of commit 929d96d, run by ngspice alone with `rusage all`, while two to five other simulations shared the machine's eight cores.
+
+The read of two rows took 267 s of analysis with steps of up to 500 ps, of which the transient itself was 105 s. The rest, 162 s, was the transient's operating point: the direct Newton solution fails on the whole array and ngspice finds it by dynamic gmin stepping, about 380 iterations. A plain `op` of the same circuit, without the cells' `.ic`, took 24 s for 421 iterations, 52 ms each. With `.ic` in force each iteration cost about 410 ms, and the cost grew with the number of `.ic` nodes, by 0.4 to 0.55 ms for each node and iteration in the runs below. ngspice's source was not read to find why.
+
+| The cells' initial state, transient of 0.1 ns | Iterations | Analysis time | Cells at their set levels |
+|---|---|---|---|
+| `.ic` on Q and QB of all 256 cells and on both nodes of each output latch (548 nodes) | 409 | 169 s | yes |
+| `.ic` on Q of each cell and on the latch's QI (272 nodes) | 506 | 110 s | yes |
+| `.nodeset` in place of `.ic` | 578 | 65 s | no: gmin stepping lost them, every cell at 1.2 V |
+
+The stimulus now sets each latch's stored node alone and lets the cell's own inverter set its complement, which saves about a minute a run at typical on this machine; the benches' shared `.ic` check still reads every set node at 1 ns. Each whole-array run through `.ic` still spends about 40% of its analysis on the operating point.
+
+The step bound of the read bench was tried on the same deck and not changed:
+
+| Steps up to | Timepoints | Transient time | Read of 0, RBL - VREFI | Read of 1 | Q of the read of 1 |
+|---|---|---|---|---|---|
+| 100 ps (the bench's) | 745 | 156 s | -281.0 mV | 258.34 mV | 49.318 ns |
+| 250 ps | 479 | 116 s | -283.3 mV | 258.45 mV | 49.318 ns |
+| 500 ps | 398 | 105 s | -284.8 mV | 258.55 mV | 49.303 ns |
+
+Up to 500 ps saves a third of the transient and moves the read of 0 at the sense instant by 3.8 mV, which the model's agreement row (20 mV, 11.8 mV at typical) would take out of its room, so the read bench keeps 100 ps.
+
+## The VREF bench's divider node
+
+In the VREF bench the node between the rppd divider and the macro's own rppd carries only the resistors' heads, a few attofarads. On the netlists of commit 929d96d the transient's first 0.2 ns took 33 accepted timepoints, starting from steps of 1e-18 s, and about 800 Newton iterations, 60 s; whole runs at typical took over 30 minutes against 5.4 minutes on the netlists of commit cb06b99, and in the CI run of 929d96d three of the five runs ran out of their 40 minutes. With the divider replaced by a 50 Ohm source the same 0.2 ns took 1.6 s, and with 20 fF of pin and trace added on the node, as on the clock pin, 1.5 s. The bench now carries that 20 fF. Behind the macro's own rppd, VREFI holds its 0.5 pF MIM, so the pin's capacitance leaves the kickback that reaches the sense amplifiers nearly as it was.
