@@ -23,17 +23,19 @@
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* clock from a 50 Ohm source with 100 ps edges, SAE through a kit buffer
+* clock from a 50 Ohm source with 200 ps edges, SAE through a kit buffer
 * With clock_on at 0 both stay low and their period stretches to 1 s, so a hold run has no edges to step through.
-* CLK takes the source straight, with 20 fF of pin and trace. The kit's sg13g2_buf_8 that drove it
-* before stopped the checkerboard at typical (586 ns) and the pattern bench at sf (185 ns) on
-* 'timestep too small' at its input, 0.5 to 1.2 ns after a rising edge, and failed the read's
-* operating point at slow at its inner node. CLK sits 1 Ohm behind the source's node, as in the runs
-* that checked this drive.
+* CLK takes the source straight, with 100 fF of pin and trace; CLK sits 1 Ohm behind the source's
+* node, as in the runs that checked this drive. With the kit's sg13g2_buf_8 in between and 20 fF on
+* its input, runs stopped on 'timestep too small' at that input 0.5 to 1.2 ns after a rising edge
+* (checkerboard at typical at 586 ns, pattern bench at sf at 185 ns) and the read's operating point
+* failed at slow at the buffer's inner node. Without the buffer, 20 fF and 100 ps edges stopped the
+* pattern bench at slow at 5.65 ns at the same node, and 200 Ohm behind the source at 5.77 ns;
+* 100 fF or 200 ps edges each ran through (doc/failures.md).
 * CLK source in the bench's stimulus
 rclock clock_drive clock_source 50
 rclock_pin clock_source clk 1
-xclock_pin clock_source 0 cparasitic c=20f
+xclock_pin clock_source 0 cparasitic c=100f
 * SAE rises sae_phase after CLK and falls 1 ns before it
 .param sae_phase=3n
 * SAE source in the bench's stimulus

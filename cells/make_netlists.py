@@ -149,7 +149,7 @@ def retention_harness(harness):
     """The whole-array harness with CLK and SAE left to the retention bench's stimulus."""
     swaps = [
         ("* weyrbl whole-array harness\n", "* weyrbl whole-array harness with a stopping clock (written by make_netlists.py)\n"),
-        ("vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 100p 100p 9.9n {20n + (1-clock_on)*1})\n",
+        ("vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 200p 200p 9.8n {20n + (1-clock_on)*1})\n",
          "* CLK source in the bench's stimulus\n"),
         ("vsae sae_drive 0 pulse(0 {clock_on*vdd} {5n + sae_phase} 100p 100p {9n - sae_phase} {20n + (1-clock_on)*1})\n",
          "* SAE source in the bench's stimulus\n"),

@@ -43,7 +43,7 @@ The table below comes from the CI run of commit 7764c44, before the retention mo
 signoff's kind "models" prints "met on the schematic" for every simulated figure, but each run's `cells.spice` holds the column's extraction wherever a bench instances the column. The read column is drawn (`layout/weyrbl_column.py`), passes the kit's KLayout DRC and a netgen LVS match, and its extraction replaces its schematic in every array bench. The rows marked extracted, read energy, hold leakage and the model's agreement therefore come from the extracted column, with the control, decoder, write drivers and VREF network on their schematics. The hold SNM and offset rows come from the bitcell and the sense amplifier on their schematics, as the specification asks. The BIST rows come from Icarus and the OpenROAD flow, the model rows from `model/margin.py` on block runs and the macro's own read at each corner, and the layout rule row from `layout/rules.py` on the column's GDS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|------|---|---|---|---|
 | Checkerboard and its inverse through the whole array, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | A written pattern and its inverse read back at every corner, bit errors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
 | Read access, RWL to latched data (extracted) | at most 6 | 3.4695 | ns | slow | 3.1061 | 3.4695 | met on the schematic |
@@ -144,7 +144,7 @@ Hold RET high for at least the entry's whole sequence and low for at least the w
 | Retention current per bit (plan's budget) | | 0.243 nA (0.2) | 3.70 nA (3.5) | `retention_leakage` bench |
 | Hold current per bit, RET low, for comparison | | 1.08 nA | 15.4 nA | `leakage` bench |
 
-The canaries trip at 0.18 V (sf) to 0.32 V (fs) of VDDA in nominal runs, above the bitcell's own data-retention voltage of 0.06 to 0.15 V with its bitlines at 0, and below the 0.6 V floor of the retention level. Their guard bands under mismatch are not yet set, and both retention current rows stay open (`signoff/pending`). The whole-array retention bench (`make retention`: rows written, 2 us in retention, wake-up and read-back) runs outside CI and has not yet reached its read-back, so its rows are open too. The `monitor` bench shows the sequencer and monitor alone through a lossy and a clean retention at typical.
+The canaries trip at 0.18 V (sf) to 0.32 V (fs) of VDDA in nominal runs, above the bitcell's own data-retention voltage of 0.06 to 0.15 V with its bitlines at 0, and below the 0.6 V floor of the retention level. Their guard bands under mismatch are not yet set, and both retention current rows stay open (`signoff/pending`). The whole-array retention bench (`make retention`, configuration `benches/weyrbl_retention.toml`, outside CI) writes rows 0, 5, 10 and 15 through the port, pulses RETCLR, enters retention, lets VDDA go at its DC balance of 0.928 V, holds it for 2 us, wakes up and reads the four rows back. Its run at typical on the netlists of commit c523191 (extracted column, 2748 s of analysis beside eight other simulations) read every bit back (0 bit errors in 4 words), with RETOK 1, VDDA within 0.62 mV of its balance through the 2 us, and ISO low 40.95 ns after RET fell. That run still drove CLK through the kit's sg13g2_buf_8, which the harness has since dropped (doc/failures.md); the bench was not run again on the new harness. The `monitor` bench shows the sequencer and monitor alone through a lossy and a clean retention at typical.
 
 ## Using the project
 
@@ -174,23 +174,23 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-Every bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
+Every bench but the pattern bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
 
-| Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) | CI run of 7764c44 (offset steps of 30 ps) |
-|---|---|---|---|---|
-| checkerboard | 48 | 21.1 in its own run at 500 ps, 23.2 in the CI run of ea0028b | 22.8 | 23.7 |
-| pattern, six runs | about 89 | 38.8 | 39.3 | 43.4 |
-| offset, 150 samples | about 70 | 92.0 | 62.7 | 43.7 |
-| read, five corners | at least 15 | 38.6 | 40.0 | 41.6 |
-| vref, five corners | about 38 | 15.3 | 12.4 | 13.1 |
-| model, five corners, with the macro's own read | about 10 | 43.8 | 43.8 | 42.5 |
-| energy | | 3.4 | 3.5 | 3.6 |
-| leakage, two runs | | 1.5 | 1.5 | 1.5 |
-| all benches | about 293 | 256.8 | 226.0 | 213.1 |
+| Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) | CI run of 7764c44 (offset steps of 30 ps) | CI run of 929d96d (with the mode, failed) | CI run of c523191 (with the mode, failed) |
+|---|---|---|---|---|---|---|
+| checkerboard | 48 | 21.1 in its own run at 500 ps, 23.2 in the CI run of ea0028b | 22.8 | 23.7 | 19.5 | 22.7, stopped at 586 ns |
+| pattern, six runs | about 89 | 38.8 | 39.3 | 43.4 | 74.8 | 82.4, sf stopped at 185 ns |
+| offset, 150 samples | about 70 | 92.0 | 62.7 | 43.7 | 100.1 | 96.0 |
+| read, five corners | at least 15 | 38.6 | 40.0 | 41.6 | 143.3, six runs | 162.9, six runs, slow failed |
+| vref, five corners | about 38 | 15.3 | 12.4 | 13.1 | 49.8, two runs, three out of time | 34.3 |
+| model, five corners, with the macro's own read | about 10 | 43.8 | 43.8 | 42.5 | 120.6 | 137.6, slow failed |
+| energy | | 3.4 | 3.5 | 3.6 | 8.9 | 9.1 |
+| leakage, two runs | | 1.5 | 1.5 | 1.5 | 5.7 | 3.5 |
+| all benches | about 293 | 256.8 | 226.0 | 213.1 | 523.6 | 549.3 |
 
 The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The runs of d8cc957 and 7764c44 had the machine to themselves. They took 2153 s and 2073 s (35.9 and 34.6 minutes) of wall time and 251 and 239 minutes of CPU time, so the 8 cores were busy for 87 to 88% of them. Their figures differ only in the offset rows, since 7764c44 changed the offset bench's step and nothing else that a bench simulates. A run of 5157b52, which changed documents only, took 1992 s, so the wall time varies by a minute or two from run to run.
 
-CI therefore stays above the specification's aim of 30 minutes, within 40. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
+Before the retention mode, CI stayed above the specification's aim of 30 minutes, within 40. With the mode no CI run has passed yet. The project's CI run of 929d96d ended SIGNOFF FAIL after 6223 s, and a `.ci/run` of c523191 on a fresh clone here ended SIGNOFF FAIL after 5971 s, with the whole-array retention bench running beside it all the while. Both failed on runs that the bench's clock drive and the VREF bench's divider node stopped, and the second also on the read's operating point at slow (`doc/failures.md`); the monitor bench and the retention current rows (each about a minute) add little. Their times are far above the bound of 35 minutes: on this machine the same read deck of commit cb06b99, before the mode, took 258 s a run against about 125 s in the CI run of 7764c44, failed runs spend their time before they stop, and more simulations ran than there are cores. A `.ci/run` of commit 8a5eb0b was stopped 15 minutes in, when its pattern bench at slow stopped at the clock pin. The present harness (200 ps clock edges into 100 fF) has not been through CI here; the runs that checked it are listed in `doc/failures.md`. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
 
 ## Layout of the repository
 

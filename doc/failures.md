@@ -207,10 +207,20 @@ This machine also ran the same read deck of commit cb06b99, before the mode, at 
 
 ## The bench's clock buffer stopped runs, and the local CI of c523191 failed
 
-A `.ci/run` of commit c523191 on a fresh clone with an empty HOME ended SIGNOFF FAIL after about 98 minutes (the whole-array retention bench ran beside it for all of that time). Besides the two open retention current rows, its spec check held these errors:
+A `.ci/run` of commit c523191 on a fresh clone with an empty HOME ended SIGNOFF FAIL after 5971 s (the whole-array retention bench ran beside it for all of that time). Besides the two open retention current rows, its spec check held these errors:
 
 - the checkerboard at typical stopped on 'timestep too small' at `clock_source`, the input of the bench's sg13g2_buf_8 that drove CLK, at 586.17 ns; the deck resumed after it and printed every phase, but ngspice's error voids the run;
 - the pattern bench at sf stopped the same way at 185.45 ns;
 - the read bench at slow, in its plain and early-SAE runs and in the model's macro read, failed the transient's operating point: dynamic and true gmin stepping and source stepping all failed, with trouble at the buffer's inner node `xclock.net1`.
 
-The checkerboard and pattern decks and their netlists were the same as in commit e4d9be0, so the first two errors were most likely in the project's CI run of 929d96d as well. Both failures fall 0.5 to 1.2 ns after a rising clock edge. The third came with the stimulus that sets only each latch's stored node: with `.ic` on both nodes the same operating point converged (365 s), with the buffer in place and `.ic` on the stored node it did not, and with the buffer gone it converged in less time (207 s for the operating point and 3 ns). The pattern deck at sf run by ngspice alone stopped at the same 185.451 ns, so the runs are repeatable. With 100 fF on the buffer's input the pattern deck ran through 200 ns, but the read's operating point still failed. With the buffer taken out and CLK driven from the 50 Ohm source with its 20 fF, the pattern deck ran through 200 ns and the read's operating point converged. The harness now drives CLK that way. The macro's own clock input stage, not the bench's buffer, shapes every edge inside the macro, and the read bench measures access from RWL.
+The checkerboard and pattern decks and their netlists were the same as in commit e4d9be0, so the first two errors were most likely in the project's CI run of 929d96d as well. Both failures fall 0.5 to 1.2 ns after a rising clock edge. The third came with the stimulus that sets only each latch's stored node: with `.ic` on both nodes the same operating point converged (365 s), with the buffer in place and `.ic` on the stored node it did not, and with the buffer gone it converged in less time (207 s for the operating point and 3 ns). The pattern deck at sf run by ngspice alone stopped at the same 185.451 ns, so the runs are repeatable. With 100 fF on the buffer's input the pattern deck ran through 200 ns, but the read's operating point still failed. With the buffer taken out and CLK driven from the 50 Ohm source with its 20 fF, the pattern deck at sf ran through 200 ns, the checkerboard at typical through 600 ns and the read's operating point converged, so a `.ci/run` of commit 8a5eb0b started with that drive. Its pattern bench at slow then stopped at 5.65 ns, 0.65 ns after the first rising edge, on 'timestep too small' at the same node, now the macro's CLK pin 1 Ohm away, and the run was stopped there. The pattern deck at slow, cut at 12 ns and run by ngspice alone, gave:
+
+| CLK drive, no kit buffer | Pattern at slow, first 12 ns |
+|---|---|
+| 50 Ohm, 20 fF, 100 ps edges | stops at 5.651 ns (as in CI) |
+| 200 Ohm, 20 fF, 100 ps edges | stops at 5.766 ns |
+| 50 Ohm, 100 fF, 100 ps edges | runs through |
+| 50 Ohm, 20 fF, 200 ps edges | runs through |
+| 50 Ohm, 20 fF, 100 ps edges, reltol 1e-4 | runs through |
+
+With both, 200 ps edges into 100 fF, the whole pattern bench at slow stopped again, at 5.749 ns at the same node, so each change only moves the point where Newton's iteration fails, and the failure is not in the drive. The harness keeps that drive, 200 ps edges through 50 Ohm into 100 fF of pin and trace, both within what a clock pin of a macro in a chip sees, with the macro's own clock input stage shaping every edge inside it. The pattern bench, which stopped at three corners in these runs, now runs at reltol 1e-4, at which its deck at slow ran through with the drive of the first row above, as the benches did at 1e-4 before the configuration moved to 1e-3. The read bench measures access from RWL, so the CLK edge does not enter it; SAE keeps its kit buffer and its phase from the source, so it now rises 50 ps less after CLK's midpoint than before.

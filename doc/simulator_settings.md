@@ -1,6 +1,6 @@
 # Simulator settings
 
-Every bench of `signoff/weyrbl.toml` runs with reltol 1e-3, gear integration and the KLU solver. The whole-array decks add a voltage tolerance of 10 uV and a maximum step of 500 ps (checkerboard and pattern) or 100 ps (read, energy, vref). This page gives the profile of the checkerboard that led there and the runs that check the settings against the earlier reltol of 1e-4.
+Every bench of `signoff/weyrbl.toml` runs with reltol 1e-3, gear integration and the KLU solver, but the pattern bench, which sets reltol 1e-4 in its deck since its runs stopped at the clock pin at 1e-3 (doc/failures.md). The whole-array decks add a voltage tolerance of 10 uV and a maximum step of 500 ps (checkerboard and pattern) or 100 ps (read, energy, vref). This page gives the profile of the checkerboard that led there and the runs that check the settings against the earlier reltol of 1e-4.
 
 ## Where the checkerboard's time goes
 
