@@ -174,7 +174,7 @@ Once set up, `make main` runs the main job again, `make bench BENCH=read CORNER=
 
 The array benches set and check cell nodes by the extracted column's flat names (`xarr.xcol0.xcell5_q`), so run them on the extraction, not with `--schematic`.
 
-Every bench but the pattern bench now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
+Every bench that CI runs, but the pattern bench, now runs at reltol 1e-3, where the earlier runs used 1e-4, with the read-back bits and the read, offset and vref figures within 1% of the earlier settings on the same netlists. `doc/simulator_settings.md` gives the checkerboard's profile by phase, the settings tried and those checks. The table gives each bench's analysis time, summed over its corners and samples by `benches/cpu_time.py`, which CI prints. It is the simulations' own time, which equals CPU time while each run has a core, and grows when more simulations than cores run.
 
 | Bench, analysis minutes | CI run of eabb1b2 (reltol 1e-4) | CI run of 2b15a51 (reltol 1e-3) | CI run of d8cc957 (timed row pulse) | CI run of 7764c44 (offset steps of 30 ps) | CI run of 929d96d (with the mode, failed) | CI run of c523191 (with the mode, failed) |
 |---|---|---|---|---|---|---|
