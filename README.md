@@ -190,7 +190,7 @@ Every bench that CI runs, but the pattern bench, now runs at reltol 1e-3, where 
 
 The figures of eabb1b2 are those recorded for that run as whole-bench totals. Its per-corner logs were not kept, and its read figure counts only part of the bench. The run of 2b15a51 shared the machine with three checkerboard runs in its last 19 minutes, which inflates its offset, vref and model figures. The runs of d8cc957 and 7764c44 had the machine to themselves. They took 2153 s and 2073 s (35.9 and 34.6 minutes) of wall time and 251 and 239 minutes of CPU time, so the 8 cores were busy for 87 to 88% of them. Their figures differ only in the offset rows, since 7764c44 changed the offset bench's step and nothing else that a bench simulates. A run of 5157b52, which changed documents only, took 1992 s, so the wall time varies by a minute or two from run to run.
 
-Before the retention mode, CI stayed above the specification's aim of 30 minutes, within 40. With the mode no CI run has passed yet. The project's CI run of 929d96d ended SIGNOFF FAIL after 6223 s, and a `.ci/run` of c523191 on a fresh clone here ended SIGNOFF FAIL after 5971 s, with the whole-array retention bench running beside it all the while. Both failed on runs that the bench's clock drive and the VREF bench's divider node stopped, and the second also on the read's operating point at slow (`doc/failures.md`); the monitor bench and the retention current rows (each about a minute) add little. Their times are far above the bound of 35 minutes: on this machine the same read deck of commit cb06b99, before the mode, took 258 s a run against about 125 s in the CI run of 7764c44, failed runs spend their time before they stop, and more simulations ran than there are cores. A `.ci/run` of commit 8a5eb0b was stopped 18 minutes in, when its pattern bench at slow stopped at the clock pin. The present benches (CLK with 200 ps edges into 100 fF, the pattern bench at reltol 1e-4) have not been through CI here. Their runs at the corners where CI had stopped are in `doc/failures.md`: the pattern bench at all six of its runs (0 bit errors, 26 to 31 minutes of analysis each beside ten other simulations), the checkerboard at typical (32 words, 0 bit errors), the read bench at slow with its early-SAE run, the model bench at slow, the VREF bench at typical, fast, sf and fs, the energy bench (3.421 pJ) and the leakage bench met their rows. The pattern bench alone now takes about 175 CPU minutes, so CI with the mode would take well over an hour on this machine. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
+Before the retention mode, CI stayed above the specification's aim of 30 minutes, within 40. With the mode no CI run has passed yet. The project's CI run of 929d96d ended SIGNOFF FAIL after 6223 s, and a `.ci/run` of c523191 on a fresh clone here ended SIGNOFF FAIL after 5971 s, with the whole-array retention bench running beside it all the while. Both failed on runs that the bench's clock drive and the VREF bench's divider node stopped, and the second also on the read's operating point at slow (`doc/failures.md`); the monitor bench and the retention current rows (each about a minute) add little. Their times are far above the bound of 35 minutes: on this machine the same read deck of commit cb06b99, before the mode, took 258 s a run against about 125 s in the CI run of 7764c44, failed runs spend their time before they stop, and more simulations ran than there are cores. A `.ci/run` of commit 8a5eb0b was stopped 18 minutes in, when its pattern bench at slow stopped at the clock pin. The present benches (CLK with 200 ps edges into 100 fF, the pattern bench at reltol 1e-4) have not been through CI here. Their runs at the corners where CI had stopped are in `doc/failures.md`: the pattern bench at all six of its runs (0 bit errors, 26 to 31 minutes of analysis each beside ten other simulations), the checkerboard at typical (32 words, 0 bit errors), the read bench at typical and at slow with their early-SAE runs, the model bench at slow, the VREF bench at typical, fast, sf and fs, the energy bench (3.421 pJ) and the leakage bench met their rows. The pattern bench alone now takes about 175 CPU minutes, so CI with the mode would take well over an hour on this machine. The configurations' rows start in the order of the limits file, so the project's own rows start last: in the run of 7764c44 the pattern bench at fast and 1.08 V started 26.6 minutes in and ended 6 minutes later, after every other simulation. `doc/failures.md` records the attempts.
 
 ## Layout of the repository
 

@@ -225,4 +225,4 @@ The checkerboard and pattern decks and their netlists were the same as in commit
 
 With both, 200 ps edges into 100 fF, the whole pattern bench at slow stopped again, at 5.749 ns at the same node, so each change only moves the point where Newton's iteration fails, and the failure is not in the drive. The harness keeps that drive, 200 ps edges through 50 Ohm into 100 fF of pin and trace, both within what a clock pin of a macro in a chip sees, with the macro's own clock input stage shaping every edge inside it. The pattern bench, which stopped at three corners in these runs, now runs at reltol 1e-4, at which its deck at slow ran through with the drive of the first row above, as the benches did at 1e-4 before the configuration moved to 1e-3. The read bench measures access from RWL, so the CLK edge does not enter it; SAE keeps its kit buffer and its phase from the source, so it now rises 50 ps less after CLK's midpoint than before.
 
-Runs of the present harness (commit cd9393d's benches, `signoff sim` one bench at a time beside each other on this machine, extracted column): the read bench at slow met its rows (sense window 210.2 mV, with SAE at 2.5 ns 210.5 mV, read access 3.72 ns, supply drop 30.4 mV, bitline shift 0.20 mV), its operating points converging in all eight runs; the model bench at slow met its agreement row (16.9 mV); the VREF bench at sf gave 188.0 mV; the pattern bench at reltol 1e-4 read every bit right at typical, slow, fast, sf, fs and at fast with 1.08 V, 9 words each, in 26 to 31 minutes of analysis a run with eleven simulations on the eight cores; the checkerboard at typical, still at reltol 1e-3, read its 32 words with 0 bit errors and no stop (2758 s of analysis under the same load). On the final commit's benches, the energy bench at typical gave 3.421 pJ (3.420 pJ with the kit buffer in the CI run of c523191), the leakage bench 1.085 nA at 25 C and 15.47 nA at 105 C, and the VREF bench 231.3, 224.4 and 227.1 mV at typical, fast and fs.
+Runs of the present harness (commit cd9393d's benches, `signoff sim` one bench at a time beside each other on this machine, extracted column): the read bench at slow met its rows (sense window 210.2 mV, with SAE at 2.5 ns 210.5 mV, read access 3.72 ns, supply drop 30.4 mV, bitline shift 0.20 mV), its operating points converging in all eight runs; the model bench at slow met its agreement row (16.9 mV); the VREF bench at sf gave 188.0 mV; the pattern bench at reltol 1e-4 read every bit right at typical, slow, fast, sf, fs and at fast with 1.08 V, 9 words each, in 26 to 31 minutes of analysis a run with eleven simulations on the eight cores; the checkerboard at typical, still at reltol 1e-3, read its 32 words with 0 bit errors and no stop (2758 s of analysis under the same load). On the final commit's benches, the energy bench at typical gave 3.421 pJ (3.420 pJ with the kit buffer in the CI run of c523191), the leakage bench 1.085 nA at 25 C and 15.47 nA at 105 C, the VREF bench 231.3, 224.4 and 227.1 mV at typical, fast and fs, and the read bench at typical a sense window of 258.7 mV (257.1 mV with SAE at 2.5 ns), read access 3.34 ns and a supply drop of 35.0 mV.
