@@ -31,7 +31,8 @@ vbench vbench 0 {vdd}
 * (checkerboard at typical at 586 ns, pattern bench at sf at 185 ns) and the read's operating point
 * failed at slow at the buffer's inner node. Without the buffer, 20 fF and 100 ps edges stopped the
 * pattern bench at slow at 5.65 ns at the same node, and 200 Ohm behind the source at 5.77 ns;
-* 100 fF or 200 ps edges each ran through (doc/failures.md).
+* 100 fF or 200 ps edges each ran through, but both together stopped it at slow at 5.749 ns, so the
+* pattern bench runs at reltol 1e-4 (doc/failures.md).
 vclock clock_drive 0 pulse(0 {clock_on*vdd} 5n 200p 200p 9.8n {20n + (1-clock_on)*1})
 rclock clock_drive clock_source 50
 rclock_pin clock_source clk 1

@@ -19,7 +19,6 @@ LATCH_Q = "qi"
 ARRAY_CELL = "xarr.xcol{bit}.xcell{row}_{node}"
 ARRAY_LATCH = "xarr.xcol{bit}.xsense_{node}"
 # the latch's other node is the column's port QB, which takes the array's net name
-ARRAY_LATCH_QB = "xarr.qb{bit}"
 
 
 def checkerboard_word(address):
@@ -141,15 +140,14 @@ def write(name, ops, extra=()):
     print(f"wrote {name}: {len(ops)} cycles, {len(expect) - 2} reads, stop at {stop_ns:g} ns")
 
 
-def held(q, qb, level):
-    """One .ic line that sets a latch's node q to a level; its own inverter sets qb to the complement.
+def held(node, level):
+    """One .ic line that sets a latch's stored node to a level; its own inverter sets the complement.
 
-    qb is named but left free: in the transient's operating point each .ic node costs ngspice a pass
-    over every node of the matrix at each Newton iteration, and setting both nodes of all 256 cells
-    made that operating point take about 60% of a whole-array read run (doc/simulator_settings.md).
+    The complement is left free: the transient's operating point costs more for each .ic node, and
+    with both nodes of all 256 cells set it took about 60% of a whole-array read run
+    (doc/simulator_settings.md).
     """
-    del qb
-    return f".ic v({q})={{({level})*vdd}}"
+    return f".ic v({node})={{({level})*vdd}}"
 
 
 def write_initial(name, lines):
@@ -162,18 +160,17 @@ def initial(name, word_of_row, latch):
     lines = []
     for row in range(WORDS):
         for bit in range(BITS):
-            cell = (ARRAY_CELL.format(bit=bit, row=row, node=node) for node in ("q", "qb"))
-            lines.append(held(*cell, word_of_row(row, bit)))
+            lines.append(held(ARRAY_CELL.format(bit=bit, row=row, node="q"), word_of_row(row, bit)))
     for bit in range(BITS):
-        lines.append(held(ARRAY_LATCH.format(bit=bit, node=LATCH_Q), ARRAY_LATCH_QB.format(bit=bit), latch))
+        lines.append(held(ARRAY_LATCH.format(bit=bit, node=LATCH_Q), latch))
     write_initial(name, lines)
 
 
 def initial_column(name, row, latch):
     """Type out .ic lines for the storage nodes and the output latch of the lone column bench."""
-    lines = [held(f"xdut.xcell{each}.q", f"xdut.xcell{each}.qb", "stored" if each == row else "unselected")
+    lines = [held(f"xdut.xcell{each}.q", "stored" if each == row else "unselected")
              for each in range(WORDS)]
-    lines.append(held(f"xdut.xsense.{LATCH_Q}", "qb", latch))
+    lines.append(held(f"xdut.xsense.{LATCH_Q}", latch))
     write_initial(name, lines)
 
 
