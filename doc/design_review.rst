@@ -281,7 +281,7 @@ carries and the run that covers it. Runs are named as in ``signoff/weyrbl.toml``
      - The macro's part: a row of the project's own, 3.5 pJ at typical, with the breakdown by
        block. Cutting RWL at SAEG reached 3.70 pJ. A row pulse timed by two copies of the cell's
        read stack now ends a read of 0 with its bitline about half-way down, which leaves 3.44
-       pJ, with every sense window at least 203 mV (sf).
+       pJ, with every sense window at least 203 mV (sf) before the retention mode.
        With the retention mode in place the same row holds the whole macro.
      - Row ``read_energy_budget``, met in the CI run named in the README, with the ``energy``
        bench's breakdown in the datasheet and the failure notes on the budget and on the first

@@ -41,7 +41,7 @@ def table(results):
         ("RWL pulse in the macro (ns)", lambda r: 1e9 * r["row_width"], "{:.3f}"),
         ("RBL capacitance, 16 cells (fF)", lambda r: 1e15 * r["bitline_capacitance"], "{:.1f}"),
         ("Read current at VREF (uA)", lambda r: 1e6 * r["read_current"], "{:.1f}"),
-        ("Read current sigma (%)", lambda r: 100 * r["read_sigma"], "{:.1f}"),
+        ("Read current sigma (%, threshold mismatch alone)", lambda r: 100 * r["read_sigma"], "{:.1f}"),
         ("Offset sigma (mV)", lambda r: 1e3 * r["offset_sigma"], "{:.2f}"),
         ("Systematic offset, others at 0 / 1 (mV)",
          lambda r: (1e3 * r["offset_systematic"]["0"], 1e3 * r["offset_systematic"]["1"]), "{:+.1f} / {:+.1f}"),

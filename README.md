@@ -101,7 +101,7 @@ The drawn column is 9.0 um by 69.07 um, 621.6 um2, or 38.9 um2 a bit. What stays
 | A[3:0] | input | Word address. |
 | D[15:0] | input | Write data. |
 | Q[15:0] | output | Read data. Q is valid in the read cycle and holds until the next read, so writes and idle cycles leave it unchanged. Q reads 0 from RET rising to the end of the wake-up, and is undefined after it until the first read. |
-| VREF | input | Read reference, 250 mV below VDD, from VDD - 300 mV to VDD - 150 mV at every corner. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor (see the datasheet for the source impedance). |
+| VREF | input | Read reference, VDD - 250 mV nominal, up to VDD - 150 mV. At VDD - 300 mV the sense window fails 150 mV at sf. It reaches VREFI through a 5 kOhm rppd resistor and a MIM capacitor (see the datasheet for the source impedance). |
 | RET | input | High requests retention. It may change only while CLK, SAE, RE and WE are low, at least one cycle after the last access. An edge that arrives while a sequence runs waits for it to end. |
 | RETCLR | input | A high pulse sets RETOK, once the controller has written the data that it needs. Only while RET is low and no sequence runs. |
 | RETOK | output | High if no retention since the last RETCLR let a canary lose its state, so the stored data can be trusted. Each wake-up can only clear it. Undefined after power-up until the first RETCLR. |

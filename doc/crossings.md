@@ -14,6 +14,8 @@ The first three use `signoff sim signoff/weyrbl.toml ... --corner ... --at ...`,
 
 ## Results
 
+The read rows were run before the timed row pulse and the retention mode, and no longer describe the circuit.
+
 | Figure | slow_cold | low_hot fast | low_hot fs | low_hot sf | sf_high_hot | ss_passives_fast | ff_passives_slow | Limit |
 |---|---|---|---|---|---|---|---|---|
 | Pattern bit errors | 0 | did not run, see below | 0 | 0 | 0 | 0 | 0 | 0 |

@@ -24,7 +24,7 @@ The periphery (control, decoder, write drivers and each column's sense amplifier
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
 | Q[15:0] | output | Read data, held until the next read, 0 while ISO is high in a retention, undefined after a wake-up until the first read |
-| VREF | input | Reference, VDD - 250 mV nominal, VDD - 300 mV to VDD - 150 mV from a stiff source (see Driving VREF) |
+| VREF | input | Reference, VDD - 250 mV nominal, up to VDD - 150 mV from a stiff source (see Driving VREF) |
 | RET | input | Retention request, changes only while CLK, SAE, RE and WE are low (see Retention mode) |
 | RETCLR | input | Sets RETOK, a pulse of at least 5 ns while RET is low and no sequence runs |
 | RETOK | output | High while no retention since the last RETCLR let a canary lose its state |
@@ -53,15 +53,17 @@ Setup and hold are taken between the 50% points of the data and of CLK at the pi
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Sense window, least of the eight reads | 258 mV at typical, 236 mV at slow, 261 mV at fast, 203 mV at sf, 259 mV at fs | at least 150 mV | `read`, extracted column |
-| Sense window with VREF from a 10 kOhm divider | 212 mV at sf to 236 mV at slow | at least 150 mV (the project's row) | `vref`, extracted column |
+| Sense window, least of the eight reads | 257 mV at typical and 213 mV at slow, each from the `read` bench at that corner alone on the netlists of commit 7458612, with the retention mode (`signoff sim signoff/weyrbl.toml read --corner ...`). sf, fast and fs have not been run with the mode; at sf, the corner that sets the window, it lies below its earlier 203 mV | at least 150 mV | `read`, extracted column |
+| Sense window with VREF from a 10 kOhm divider | 188.0 mV at sf (the `vref` bench at sf alone, benches of commit cd9393d, with the retention mode); 231.3, 224.4 and 227.1 mV at typical, fast and fs from the same benches; slow not run with the mode | at least 150 mV (the project's row) | `vref`, extracted column |
 | Bitline shift between all-0 and all-1 unselected rows | 0.30 mV at fast, 0.27 mV at slow and typical | at most 15 mV at fast | `read`, extracted column |
 | Sense amplifier offset sigma, 30 samples | 5.32 to 6.52 mV over the five corners | at most 10 mV | `offset`, schematic |
 | Sense amplifier offset sigma from the kit's threshold mismatch and the model's sensitivities | 4.5 to 5.5 mV over the five corners | at most 10 mV (the project's row) | `model_offset`, schematic sense amplifier |
 | Sense amplifier mean offset, 30 samples, other columns reading 1 | +20 to +27 mV over the five corners | none | `offset`, schematic |
 | Hold SNM, least of 30 samples at slow and -40 C | 462 mV | at least 180 mV | `snm`, schematic |
 | Read energy per word | 3.44 pJ at typical | at most 4 pJ, and the project's budget of 3.5 pJ | `energy`, extracted column |
-| Hold leakage per bit | 0.92 nA at fast and 25 C, 14.9 nA at fast and 105 C | at most 1.5 nA at 25 C, 20 nA at 105 C (stretch) | `leakage`, extracted column |
+| Hold leakage per bit | 1.08 nA at fast and 25 C, 15.4 nA at fast and 105 C (the `leakage` bench at fast on the netlists of commit 7458612, with the retention mode) | at most 1.5 nA at 25 C, 20 nA at 105 C (stretch) | `leakage`, extracted column |
+
+The sense window of a read of 0 at the read bench's 100 ps step lies up to about 10 mV above its figure at finer steps (Simulator settings).
 
 The sense window is RBL - VREFI for a read of 1 and VREFI - RBL for a read of 0, 20 ps before SAEG rises, over all sixteen columns. Each figure of the read bench is the worst of row 5 and row 15, which it reads one after the other, the row farthest from the sense amplifiers, with opposite data. Row 15 is the row farthest from the sense amplifiers. With the timed row pulse the least window comes from the read of 0 at slow and sf and from the read of 1 at the other corners, on either row. The bitline shift is the largest RBL difference at that instant between a read with the other rows all at 0 and one with them all at 1. It stays in the microvolt range because an unselected cell's read stack has almost no voltage across its access device in either state.
 
@@ -90,6 +92,8 @@ The margin model (`model/margin.py`) predicts the read margin and its failure ra
 
 The `model` bench runs the read bench's own deck on the whole array with the extracted column at the corner, and takes three things from it: the time from RWL crossing VDD/2 to the sense instant, 20 ps before SAEG crosses a tenth of VDD, and to RWL's fall through VDD/2; PCH_N, RWL and RWLB of row 5, which are replayed into the block run that measures the charge of the edges, the delay before the read stack conducts and the delay with which it stops after RWL falls; and VREFI at the sense instant for each data level, since the sixteen latches of a word pull VREFI down on a read of 0 and up on a read of 1, with its spread over the reads as the VREFI error. The other terms come from block runs at the corner on the schematic bitcell, sense amplifier and decoder sink and on the extracted column. Spreads come from the kit's threshold mismatch coefficients and each device's size, with each device's sensitivity from a 10 mV gate step in a nominal run. The noise is an estimate from `.noise` with the latch held in its integration phase, over the bandwidth of an integrator of that phase's length. Before any of these terms, the model's RBL - VREFI at the sense instant is compared with RBL - VREFI of every column of the macro's own read, rows 5 and 15, both data levels and both unselected patterns (row `model_agreement`, at most 20 mV).
 
+These figures come from the circuit before the retention mode.
+
 | Term | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
 | Agreement with the macro's read (mV) | 14.9 | 6.5 | 5.4 | 4.7 | 7.9 |
@@ -99,7 +103,7 @@ The `model` bench runs the read bench's own deck on the whole array with the ext
 | RWL pulse in the macro (ns) | 0.725 | 1.208 | 0.502 | 1.018 | 0.560 |
 | RBL capacitance, 16 cells (fF) | 47.5 | 49.6 | 43.9 | 47.6 | 47.4 |
 | Read current at VREF (uA) | 48.2 | 25.7 | 67.4 | 29.6 | 73.2 |
-| Read current sigma (%) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
+| Read current sigma (%, threshold mismatch alone) | 3.6 | 4.5 | 2.5 | 5.2 | 3.0 |
 | Offset sigma (mV) | 4.88 | 4.77 | 5.46 | 4.50 | 4.98 |
 | Systematic offset, others at 0 / 1 (mV) | -26.5 / +24.3 | -17.6 / +20.3 | -32.3 / +22.1 | -21.7 / +25.4 | -33.8 / +27.4 |
 | Input noise estimate (mV rms) | 0.48 | 0.56 | 0.61 | 0.39 | 0.40 |
@@ -120,6 +124,8 @@ The `model` bench runs the read bench's own deck on the whole array with the ext
 | 96 | -122 | 222 | -0.0 | 0.0 |
 | 112 | -140 | 221 | -0.0 | 0.0 |
 | 128 | -154 | 221 | -0.0 | 0.0 |
+
+The spreads carry each device's threshold mismatch alone and no spread of the row timer, RWL driver and RWLB sink, which the bits of a word share, so these failure rates are optimistic and give no yield.
 
 These figures come from the model, from the `model` bench of the CI run named in the README at the five corners (`make model-plots` runs the same bench and script). The agreement is 4.7 to 14.9 mV, and the model's window of each level lies within 15 mV of the macro's own at every corner. At typical the model stops a read of 0 about 10 mV below the macro even at reltol 1e-4, and the macro's read of 0 from row 5 moves by 10 to 25 mV from one run to another at reltol 1e-3 (see the simulator settings). The model's offset sigma, 4.5 to 5.5 mV, sits below the 5.3 to 6.5 mV of the offset row's 30 mismatch samples, because the gate steps carry the threshold mismatch alone and the samples also vary the current factor, width and length.
 
@@ -142,11 +148,11 @@ VREF reaches the internal node VREFI through a 5 kOhm rppd resistor, and VREFI c
 | 40 kOhm | 244 mV | 250 mV | 228 mV | 252 mV | 241 mV | `make vref-sweep` |
 | 80 kOhm | 257 mV | 259 mV | 246 mV | 263 mV | 257 mV | `make vref-sweep` |
 
-Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The 10 kOhm row comes from the CI run named in the README. The 20 to 80 kOhm rows come from `make vref-sweep` on the circuit before RWL was cut at SAEG and the row pulse was timed, and were not run again. There the window stayed above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grew with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. With the timed pulse the 10 kOhm divider's least window lies up to 36 mV (at fast) below the read bench's with its stiff source, level with it at slow and 9 mV above it at sf, where the two benches read different words in a different order. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
+Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The 10 kOhm row comes from the CI run named in the README, before the retention mode. With the mode the 10 kOhm divider gives 188.0 mV at sf and 231.3, 224.4 and 227.1 mV at typical, fast and fs (Margins and power); slow has not been run with it. The 20 to 80 kOhm rows come from `make vref-sweep` on the circuit before RWL was cut at SAEG and the row pulse was timed, and were not run again. There the window stayed above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grew with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. In the CI run named in the README, with the timed pulse, the 10 kOhm divider's least window lay up to 36 mV (at fast) below the read bench's with its stiff source, level with it at slow and 9 mV above it at sf, where the two benches read different words in a different order. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
 
 ### VREF level
 
-The read bench was run at the five corners with VREF stepped from VDD - 450 mV to VDD - 100 mV in 50 mV steps from a 50 Ohm source (`make vref-range`, extracted column, on the netlists of commit ebcd0f0, whose read path is the one in this datasheet). The worst sense window over the bench's eight reads is:
+The read bench was run at the five corners with VREF stepped from VDD - 450 mV to VDD - 100 mV in 50 mV steps from a 50 Ohm source (`make vref-range`, extracted column, on the netlists of commit ebcd0f0). The table comes from the read path before the retention mode. On the present circuit VREF at VDD - 300 mV fails the 150 mV window at sf on the read of 0, so keep your reference between VDD - 250 mV and VDD - 150 mV, less what its source impedance costs. The worst sense window over the bench's eight reads in that run was:
 
 | VREF | typical | slow | fast | sf | fs |
 |---|---|---|---|---|---|
@@ -159,13 +165,13 @@ The read bench was run at the five corners with VREF stepped from VDD - 450 mV t
 | VDD - 150 mV | 157.7 mV | 152.9 mV | 160.4 mV | 157.1 mV | 158.8 mV |
 | VDD - 100 mV | 107.4 mV | 102.5 mV | 110.3 mV | 106.9 mV | 108.5 mV |
 
-The window holds 150 mV at every corner for VREF from VDD - 300 mV to VDD - 150 mV, and by interpolation from about VDD - 303 mV to VDD - 147 mV. The read of 1 sets the upper edge at every corner, and the read of 0 at sf sets the lower edge, because the timed row pulse stops RBL of a read of 0 there only about 0.45 V below VDD. Your reference must therefore stay within about 50 mV below and 100 mV above VDD - 250 mV, less what its source impedance costs. Read access moves by at most 0.14 ns over the range in which the window holds (slow). The full tables, with read access, are in `doc/vref_range.md`.
+In that run the read of 1 set the upper edge at every corner and the read of 0 at sf the lower edge, because the timed row pulse stopped RBL of a read of 0 there only about 0.45 V below VDD. Read access moved by at most 0.14 ns from VDD - 300 mV to VDD - 150 mV (slow). The full tables, with read access, are in `doc/vref_range.md`.
 
-Before the row pulse was timed, the range was VDD - 420 mV to VDD - 143 mV (commit c8df9fe), since a read of 0 ran on towards VSS. The timer trades the lower part of that range for the read energy. No other step gives a larger worst window at every corner. VDD - 200 mV gives 203 mV at its worst corner (slow) against 203 mV at VDD - 250 mV (sf), and by interpolation VDD - 225 mV would give about 228 mV at sf and slow but less at the other corners, so the nominal stays at VDD - 250 mV.
+Before the row pulse was timed, the range was VDD - 420 mV to VDD - 143 mV (commit c8df9fe), since a read of 0 ran on towards VSS. The timer trades the lower part of that range for the read energy. In the table no other step gave a larger worst window at every corner: VDD - 200 mV gave 203 mV at its worst corner (slow) against 203 mV at VDD - 250 mV (sf), and by interpolation VDD - 225 mV would have given about 228 mV at sf and slow but less at the other corners, so the nominal stays at VDD - 250 mV.
 
 ## Hold leakage against temperature
 
-The hold current of the whole array, CLK low and half the cells at 0, divided by 256, in nA per bit, from `make leakage-temp` (the `leakage` bench at each corner's own supply, extracted column). The sweep was run before RWL was cut at SAEG and the row pulse was timed, and was not run again. The CI run named in the README gives 0.915 nA at fast and 25 C and 14.9 nA at fast and 105 C, 1.5% below the table.
+The hold current of the whole array, CLK low and half the cells at 0, divided by 256, in nA per bit, from `make leakage-temp` (the `leakage` bench at each corner's own supply, extracted column). The sweep was run before RWL was cut at SAEG, the row pulse was timed and the retention mode was added, and was not run again, and the present circuit draws more at each point (1.08 nA against 0.929 nA at fast and 25 C, Margins and power).
 
 | Corner | Supply | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C |
 |---|---|---|---|---|---|---|---|
@@ -177,7 +183,7 @@ The hold current of the whole array, CLK low and half the cells at 0, divided by
 
 ![Hold leakage per bit against temperature](img/leakage_temp.png)
 
-The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA), and its stretch row 20 nA per bit at 105 C (15.1 nA). Above 25 C the figure exceeds 1.5 nA at fast from about 40 C, at fs from about 70 C and at typical and sf from about 90 C, which the specification allows, since its row sits at 25 C. The leakage doubles about every 20 C at fast and every 18 C at typical. The crossings add other points, up to 12.0 nA at fast, 1.08 V and 105 C on the schematic (`doc/crossings.md`). The plot is drawn by `doc/plot_leakage.py`. In that run `signoff sim` ends non-zero, because the sweep holds the 25 C row to every temperature, and the target goes on to the plot, which fails on any point without a figure.
+The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA in the table, 1.08 nA with the mode), and its stretch row 20 nA per bit at 105 C (15.1 nA in the table, 15.4 nA with the mode). In the table, above 25 C, the figure exceeds 1.5 nA at fast from about 40 C, at fs from about 70 C and at typical and sf from about 90 C, which the specification allows, since its row sits at 25 C. The leakage doubles about every 20 C at fast and every 18 C at typical. The crossings add other points, up to 12.0 nA at fast, 1.08 V and 105 C on the schematic (`doc/crossings.md`). The plot is drawn by `doc/plot_leakage.py`. In that run `signoff sim` ends non-zero, because the sweep holds the 25 C row to every temperature, and the target goes on to the plot, which fails on any point without a figure.
 
 ## Area
 

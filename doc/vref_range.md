@@ -1,8 +1,8 @@
 # VREF range
 
-The read bench was run at each corner with its 50 Ohm reference source stepped below VDD (`signoff sim -j 6 signoff/weyrbl.toml read --corner typical,slow,fast,sf,fs --at vref_below_vdd_mv=450,400,350,300,250,200,150,100 --out build/vref_range`, commit ebcd0f0). It simulates the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Each figure is the worst over the bench's two rows, both data levels and both unselected patterns.
+The read bench was run at each corner with its 50 Ohm reference source stepped below VDD (`signoff sim -j 6 signoff/weyrbl.toml read --corner typical,slow,fast,sf,fs --at vref_below_vdd_mv=450,400,350,300,250,200,150,100 --out build/vref_range`, commit ebcd0f0). It simulates the extracted column, with the control, decoder, write drivers and VREF network on their schematics. Each figure is the worst over the bench's two rows, both data levels and both unselected patterns. The run came from the read path before the retention mode. On the present circuit VREF at VDD - 300 mV fails the 150 mV window at sf on the read of 0, so keep the reference between VDD - 250 mV and VDD - 150 mV, less what its source impedance costs.
 
-The sense window holds at least 150 mV at every corner for VREF from VDD - 300 mV to VDD - 150 mV at the steps that were run. Linear interpolation of the worst window between steps puts the lower edge near VDD - 303 mV and the upper edge near VDD - 147 mV. The largest worst window, 203.3 mV at slow, comes at VDD - 200 mV.
+In that run the sense window held at least 150 mV at every corner for VREF from VDD - 300 mV to VDD - 150 mV at the steps that were run. Linear interpolation of the worst window between steps put the lower edge near VDD - 303 mV and the upper edge near VDD - 147 mV. The largest worst window, 203.3 mV at slow, came at VDD - 200 mV.
 
 ## Sense window
 
