@@ -148,7 +148,7 @@ VREF reaches the internal node VREFI through a 5 kOhm rppd resistor, and VREFI c
 | 40 kOhm | 244 mV | 250 mV | 228 mV | 252 mV | 241 mV | `make vref-sweep` |
 | 80 kOhm | 257 mV | 259 mV | 246 mV | 263 mV | 257 mV | `make vref-sweep` |
 
-Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The 10 kOhm row comes from the CI run named in the README, before the retention mode. With the mode the 10 kOhm divider gives 188.0 mV at sf and 231.3, 224.4 and 227.1 mV at typical, fast and fs (Margins and power); slow has not been run with it. The 20 to 80 kOhm rows come from `make vref-sweep` on the circuit before RWL was cut at SAEG and the row pulse was timed, and were not run again. There the window stayed above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grew with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. In the CI run named in the README, with the timed pulse, the 10 kOhm divider's least window lay up to 36 mV (at fast) below the read bench's with its stiff source, level with it at slow and 9 mV above it at sf, where the two benches read different words in a different order. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
+Each figure is the least sense window over the three reads and sixteen columns, on the extracted column. The 10 kOhm row comes from the CI run named in the README, before the retention mode. Margins and power gives the 10 kOhm divider's figures with the mode. The 20 to 80 kOhm rows come from `make vref-sweep` on the circuit before RWL was cut at SAEG and the row pulse was timed, and were not run again. There the window stayed above 220 mV at every corner for every source up to 80 kOhm, the largest simulated, and from 20 kOhm on it grew with the resistance, since a source of high impedance lets VREFI follow the latches' kick as a floating bitline would. In the CI run named in the README, with the timed pulse, the 10 kOhm divider's least window lay up to 36 mV (at fast) below the read bench's with its stiff source, level with it at slow and 9 mV above it at sf, where the two benches read different words in a different order. A stiff source gives the windows of the read bench, which drives VREF through 50 Ohm.
 
 ### VREF level
 
@@ -183,7 +183,7 @@ The hold current of the whole array, CLK low and half the cells at 0, divided by
 
 ![Hold leakage per bit against temperature](img/leakage_temp.png)
 
-The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA in the table, 1.08 nA with the mode), and its stretch row 20 nA per bit at 105 C (15.1 nA in the table, 15.4 nA with the mode). In the table, above 25 C, the figure exceeds 1.5 nA at fast from about 40 C, at fs from about 70 C and at typical and sf from about 90 C, which the specification allows, since its row sits at 25 C. The leakage doubles about every 20 C at fast and every 18 C at typical. The crossings add other points, up to 12.0 nA at fast, 1.08 V and 105 C on the schematic (`doc/crossings.md`). The plot is drawn by `doc/plot_leakage.py`. In that run `signoff sim` ends non-zero, because the sweep holds the 25 C row to every temperature, and the target goes on to the plot, which fails on any point without a figure.
+The specification's row is 1.5 nA per bit at fast, 1.32 V and 25 C (0.93 nA in the table), and its stretch row 20 nA per bit at 105 C (15.1 nA in the table). In the table, above 25 C, the figure exceeds 1.5 nA at fast from about 40 C, at fs from about 70 C and at typical and sf from about 90 C, which the specification allows, since its row sits at 25 C. The leakage doubles about every 20 C at fast and every 18 C at typical. The crossings add other points, up to 12.0 nA at fast, 1.08 V and 105 C on the schematic (`doc/crossings.md`). The plot is drawn by `doc/plot_leakage.py`. In that run `signoff sim` ends non-zero, because the sweep holds the 25 C row to every temperature, and the target goes on to the plot, which fails on any point without a figure.
 
 ## Area
 
